@@ -1,0 +1,175 @@
+# Power, ripple, start-up, tone gain and device voltages from the whole-circuit transient
+source [file join [file dirname [file normalize [info script]]] datafile.tcl]
+
+set options [datafile::options $argv \
+    {--ramp 1 --idle 2 --ripple 2 --pdoff 2 --release 1 --tone 3}]
+set dir [dict get $options dir]
+set ramp [dict get $options --ramp]
+lassign [dict get $options --idle] idle_start idle_end
+lassign [dict get $options --ripple] ripple_start ripple_end
+lassign [dict get $options --pdoff] pdoff_start pdoff_end
+set release [dict get $options --release]
+lassign [dict get $options --tone] tone_start tone_end tone_frequency
+
+set table [datafile::read [file join $dir tran.dat] time]
+datafile::require $table vdd idd pd ic1 rfout src vcb2
+set vce_names [lsearch -all -inline -glob [dict get $table names] vce_*]
+if {[llength $vce_names] == 0} {
+    datafile::fail "tran.dat: no vce_* columns"
+}
+
+proc mean_over {table name start end what} {
+    set window [datafile::window $table $start $end $what]
+    return [datafile::mean [datafile::scale $window] [datafile::column $window $name] $what]
+}
+
+proc peak_to_peak {table name start end what} {
+    set values [datafile::column [datafile::window $table $start $end $what] $name]
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+# Idle bias and power
+set idle [datafile::window $table $idle_start $idle_end "idle"]
+set power {}
+foreach vdd [datafile::column $idle vdd] idd [datafile::column $idle idd] {
+    lappend power [expr {$vdd * $idd}]
+}
+set power_mw [expr {1e3 * [datafile::mean [datafile::scale $idle] $power "idle power"]}]
+set vcb2_idle [mean_over $idle vcb2 $idle_start $idle_end "idle"]
+set rfout_idle [mean_over $idle rfout $idle_start $idle_end "idle"]
+set ic1_idle [mean_over $idle ic1 $idle_start $idle_end "idle"]
+
+# Ripple after the kick
+set span [expr {$ripple_end - $ripple_start}]
+datafile::window $table $ripple_start $ripple_end "ripple"
+set ripple_mv [expr {1e3 * [peak_to_peak $table rfout \
+    [expr {$ripple_start + 0.5 * $span}] $ripple_end "ripple"]}]
+set first_quarter [peak_to_peak $table rfout $ripple_start [expr {$ripple_start + 0.25 * $span}] "ripple"]
+set last_quarter [peak_to_peak $table rfout [expr {$ripple_end - 0.25 * $span}] $ripple_end "ripple"]
+if {!($first_quarter > 0)} {
+    datafile::fail "rfout is flat over the first quarter of the ripple window, so no decay can be read"
+}
+set ripple_decay [expr {$last_quarter / $first_quarter}]
+
+# Power-down current
+set idd_pd_ua [expr {1e6 * [mean_over $table idd $pdoff_start $pdoff_end "power-down"]}]
+
+# Settling of ic1 into 2% of its final value
+proc settling {table event end final what} {
+    if {!($final > 0)} {
+        datafile::fail "ic1 settles to $final A after the $what, expected a positive current"
+    }
+    set band [expr {0.02 * $final}]
+    set window [datafile::window $table $event $end "$what settling"]
+    set time [datafile::scale $window]
+    set ic1 [datafile::column $window ic1]
+
+    set last -1
+    set index 0
+    foreach value $ic1 {
+        if {abs($value - $final) > $band} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last < 0} {
+        return 0.0
+    }
+    if {$last == [llength $ic1] - 1} {
+        datafile::fail "ic1 has not settled within 2% of $final A by [lindex $time end] s after the $what"
+    }
+
+    set t0 [lindex $time $last]
+    set t1 [lindex $time [expr {$last + 1}]]
+    set y0 [lindex $ic1 $last]
+    set y1 [lindex $ic1 [expr {$last + 1}]]
+    set edge [expr {$y0 > $final ? $final + $band : $final - $band}]
+    set crossing [expr {$t1 > $t0 ? $t0 + ($edge - $y0) / ($y1 - $y0) * ($t1 - $t0) : $t1}]
+    return [expr {$crossing - $event}]
+}
+
+if {!($ramp < $idle_start)} {
+    datafile::fail "the ramp at $ramp s must come before the idle window at $idle_start s"
+}
+if {!($release < $tone_start)} {
+    datafile::fail "the release at $release s must come before the tone window at $tone_start s"
+}
+set startup_ramp [settling $table $ramp $idle_end $ic1_idle "ramp"]
+
+# The quiet stretch after the release ends where the source first moves,
+# which can be before the tone window because the tank needs time to fill.
+set quiet_end $tone_start
+set previous $release
+foreach t [datafile::scale $table] value [datafile::column $table src] {
+    if {$t > $release && $t < $quiet_end && $value != 0} {
+        set quiet_end $previous
+        break
+    }
+    set previous $t
+}
+set tail_start [expr {$release + 0.9 * ($quiet_end - $release)}]
+set ic1_released [mean_over $table ic1 $tail_start $quiet_end "release tail"]
+set startup_release [settling $table $release $quiet_end $ic1_released "release"]
+set startup_us [expr {1e6 * max($startup_ramp, $startup_release)}]
+
+if {!($tone_frequency > 0)} {
+    datafile::fail "tone frequency $tone_frequency is not positive"
+}
+set periods [expr {int(floor(($tone_end - $tone_start) * $tone_frequency + 1e-6))}]
+if {$periods < 1} {
+    datafile::fail "tone window $tone_start to $tone_end s holds no whole period at $tone_frequency Hz"
+}
+set tone [datafile::window $table $tone_start [expr {$tone_start + $periods / $tone_frequency}] "tone"]
+set time [datafile::scale $tone]
+if {[llength $time] < 10 * $periods} {
+    datafile::fail "tone window has [llength $time] points for $periods periods, fewer than 10 a period"
+}
+set out_amplitude [datafile::tone_amplitude $time [datafile::column $tone rfout] $tone_frequency]
+set source_amplitude [datafile::tone_amplitude $time [datafile::column $tone src] $tone_frequency]
+if {!($source_amplitude > 0)} {
+    datafile::fail "src holds no tone at $tone_frequency Hz in the tone window"
+}
+set gain_db [datafile::db [expr {$out_amplitude / (0.5 * $source_amplitude)}] "tone gain"]
+
+# Collector-emitter voltages, biased and otherwise
+set pd [datafile::column $table pd]
+set ic1 [datafile::column $table ic1]
+set biased {}
+foreach level $pd current $ic1 {
+    lappend biased [expr {$level < 0.3 && abs($current - $ic1_idle) <= 0.1 * $ic1_idle}]
+}
+set on_max ""
+set off_max ""
+foreach name $vce_names {
+    foreach value [datafile::column $table $name] on $biased {
+        if {$on} {
+            if {$on_max eq "" || $value > $on_max} {
+                set on_max $value
+            }
+        } elseif {$off_max eq "" || $value > $off_max} {
+            set off_max $value
+        }
+    }
+}
+if {$on_max eq ""} {
+    datafile::fail "tran.dat has no biased samples for vce_on_max_v"
+}
+if {$off_max eq ""} {
+    datafile::fail "tran.dat has no start-up or power-down samples for vce_off_max_v"
+}
+
+datafile::print [list \
+    power_mw $power_mw \
+    vcb2_idle_v $vcb2_idle \
+    rfout_idle_v $rfout_idle \
+    ripple_mv $ripple_mv \
+    ripple_decay $ripple_decay \
+    idd_pd_ua $idd_pd_ua \
+    startup_ramp_us [expr {1e6 * $startup_ramp}] \
+    startup_release_us [expr {1e6 * $startup_release}] \
+    startup_us $startup_us \
+    gain_db $gain_db \
+    vce_max_v [expr {max($on_max, $off_max)}] \
+    vce_on_max_v $on_max \
+    vce_off_max_v $off_max]
+exit 0

@@ -1,0 +1,54 @@
+* Huallo tran: start-up, idle, power-down and the tones, on the whole circuit
+.include $ROOT/spice/huallo.spice
+
+* supply ramp
+vdd vdd 0 pwl(0 0 10n {vdd})
+
+* pd from 1.2 V logic through 1 kohm: asserted at 1.0 V, its lowest valid high
+vpd pdrv 0 pwl(0 0 0.5u 0 0.5001u 1.0 0.65u 1.0 0.6501u 0
++ 1.10u 0 1.1001u 1.0 1.20u 1.0 1.2001u 0)
+rpd pdrv pd 1k
+
+* 5.5 GHz source: -30 dBm from 1.0 us, stepped to -20 dBm at 1.06 us
+vtone1 src1 0 sin(0 20m 5.5e9 1.0u)
+vtone2 src src1 sin(0 43.25m 5.5e9 1.06u)
+rs src pin 50
+rpad pin padc 15
+cpad padc 0 80f
+
+xdut pin rfout pd vdd 0 huallo
+cmix rfout 0 200f
+rmix rfout 0 1k
+
+* kick at Q3's base to start the ripple window
+ikick 0 xdut.xef.b pulse(0 100u 0.4500u 5p 5p 20p 1 1)
+
+* Step pacing: a 10 GHz dummy that runs only in the ripple and tone windows
+* keeps the step near 5 ps there and leaves the idle stretches coarse.
+vpace1 pa 0 sin(0 1 10e9 0.451u)
+vpace2 pb pa sin(0 -1 10e9 0.500u)
+vpace3 pc pb sin(0 1 10e9 1.0u)
+vpace4 pd2 pc sin(0 -1 10e9 1.35u)
+rpace pd2 pq 1k
+cpace pq 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+save vdd i(vdd) pd i(v.xdut.vsense) rfout src xdut.c xdut.e xdut.c2 xdut.xce.b xdut.xce.e
+tran 1n 1.35u
+let idd = -i(vdd)
+let ic1 = i(v.xdut.vsense)
+let vcb2 = v(xdut.c2) - v(xdut.xce.b)
+let vce_q1 = v(xdut.c) - v(xdut.e)
+let vce_q2 = v(xdut.c2) - v(xdut.xce.e)
+let vce_q3 = v(vdd) - v(rfout)
+let vdd = v(vdd)
+let pd = v(pd)
+let rfout = v(rfout)
+let src = v(src)
+wrdata tran.dat vdd idd pd ic1 rfout src vcb2 vce_q1 vce_q2 vce_q3
+.endc
+.end

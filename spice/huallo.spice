@@ -1,0 +1,19 @@
+* Huallo top level: the four blocks, the coils and Q1's sense source
+
+* Lumped coil with a Q of 10 at 5.5 GHz
+.subckt coil a b ind=1n
+l1 a mid {ind}
+r1 mid b {2 * 3.14159265 * 5.5e9 * ind / 10}
+.ends coil
+
+.subckt huallo rfin rfout pd vdd vss
+xcb rfin e c rail vb1 vss cb_stage
+xle e ret coil ind=3.3n
+* Q1's current is read here, outside the drawn core
+vsense ret vss 0
+xl1 c rail coil ind=5.6n
+xce c c2 lp vb2 vss ce_stage
+xl2 lp vdd coil ind=0.6n
+xef c2 rfout vb3 vdd vss ef_buffer
+xbias pd vb1 vb2 vb3 rail vdd vss ptat_bias
+.ends huallo
