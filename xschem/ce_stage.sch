@@ -24,13 +24,18 @@ T {4.3 kohm feed: seen at the tank
 as 14 kohm through the tap} 370 -220 0 0 0.25 0.25 {}
 C {lab_pin.sym} 340 -230 0 0 {name=l5 lab=vb}
 C {lab_pin.sym} 340 -170 0 0 {name=l6 lab=b}
-C {sg13g2_pr/npn13G2.sym} 560 -60 0 0 {name=Q2[1:0] model=npn13G2 spiceprefix=X Nx=7}
-T {2 x 7 emitters at 3.5 mA,
-the replica's density} 600 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 560 -60 0 0 {name=Q2A model=npn13G2 spiceprefix=X Nx=7}
 C {lab_pin.sym} 580 -90 0 1 {name=l7 lab=out}
 C {lab_pin.sym} 540 -60 0 0 {name=l8 lab=b}
 C {lab_pin.sym} 580 -30 0 1 {name=l9 lab=e}
 C {lab_pin.sym} 580 -60 0 1 {name=l10 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 700 -60 0 0 {name=Q2B model=npn13G2 spiceprefix=X Nx=7}
+C {lab_pin.sym} 720 -90 0 1 {name=l7b lab=out}
+C {lab_pin.sym} 680 -60 0 0 {name=l8b lab=b}
+C {lab_pin.sym} 720 -30 0 1 {name=l9b lab=e}
+C {lab_pin.sym} 720 -60 0 1 {name=l10b lab=vss}
+T {Q2: 2 x 7 emitters at 3.5 mA,
+the replica's density} 600 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 560 100 0 0 {name=RE w=2.0e-6 l=17.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 T {RE2 about 62 ohm: gm2 RE2 near 8
 for linearity, rsil for a low TC} 590 80 0 0 0.25 0.25 {}

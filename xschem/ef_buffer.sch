@@ -25,13 +25,18 @@ negative input resistance above 10 GHz. Its noise
 adds in full at rfout, so it is kept small.} 370 80 0 0 0.25 0.25 {}
 C {lab_pin.sym} 340 70 0 0 {name=l5 lab=bi}
 C {lab_pin.sym} 340 130 0 0 {name=l6 lab=b}
-C {sg13g2_pr/npn13G2.sym} 620 -60 0 0 {name=Q3[1:0] model=npn13G2 spiceprefix=X Nx=6}
-T {2 x 6 emitters at 3 mA,
-the replica's density} 660 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 620 -60 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 640 -90 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 600 -60 0 0 {name=l8 lab=b}
 C {lab_pin.sym} 640 -30 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 640 -60 0 1 {name=l10 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 760 -60 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 780 -90 0 1 {name=l7b lab=vdd}
+C {lab_pin.sym} 740 -60 0 0 {name=l8b lab=b}
+C {lab_pin.sym} 780 -30 0 1 {name=l9b lab=out}
+C {lab_pin.sym} 780 -60 0 1 {name=l10b lab=vss}
+T {Q3: 2 x 6 emitters at 3 mA,
+the replica's density} 660 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 620 100 0 0 {name=RK w=2.0e-6 l=50.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 T {176 ohm sink: 2.55 mA, with 0.45 mA
 into the mixer's 1 kohm} 650 80 0 0 0.25 0.25 {}

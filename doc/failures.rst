@@ -1,0 +1,59 @@
+Design failures
+===============
+
+Each entry is a failure met while designing Huallo, with its cause and the fix
+that went in. Figures are from the schematic.
+
+Gain stage tank tuned below the band
+------------------------------------
+
+The first tap (150 fF in series, 216 fF to ground) and Q2's input put the
+tank's resonance at 4.85 GHz with L1 at 5 nH, so the noise figure at 5.5 GHz
+was 6.5 dB and the gain to Q1's collector only 19 dB. The tap's series
+capacitor appears in full across the tank. The tap was cut to 74 fF and 30 fF
+and L1 set to 5.6 nH, which centres the tank in the band at tt.
+
+Q2's base feed loading the tank
+-------------------------------
+
+A 1 kohm base feed for Q2 appears at Q1's collector as about 6 kohm through a
+0.4 tap, which halved the tank's impedance and added its own noise. The feed
+is now 4.3 kohm (14 kohm at the tank). Its replica copy scales with it.
+
+Base stopper noise at rfout
+---------------------------
+
+A 200 ohm rppd base stopper on Q3 added 0.24 to the noise factor at 5.15 GHz,
+because its noise voltage reaches rfout through the follower in full while the
+signal there is only about 17 dB above the source. The stopper is now about
+20 ohm of rsil. The stab bench shows the follower stays stable with it.
+
+Source resistor temperature in .noise
+-------------------------------------
+
+ngspice 45 takes a resistor's instance ``temp`` as TNOM plus that value when it
+computes thermal noise, so ``temp=16.85`` puts the 50-ohm source at 317 K.
+A noise figure taken as inoise squared over the 290 K source noise then reads
+high by 0.093 in the noise factor (0.39 dB at 0 dB, about 0.15 dB at 3 dB).
+The matched 6 dB pad showed it (6.12 dB instead of 6.02 dB). The rf bench now
+uses a noiseless source resistor and ``rf.tcl`` adds the 290 K source noise,
+which holds at every corner without a per-corner ``dtemp``. The J_opt study,
+which writes its own decks per corner, holds its source with ``dtemp``. Both
+pass the pad at 290 K and at 85 C.
+
+Release settling read through the tone's lead-in
+------------------------------------------------
+
+``tran.tcl`` first took the settled value of IC1 after the pd release from the
+interval just before the tone window. The tone source starts 20 ns before that
+window so that the tank has filled, and IC1 carries the tone there, so the
+release never read as settled. The quiet interval now ends where the source
+first moves. A test with a 10% lift of IC1 under the tone covers it.
+
+Unit arrays written as vectored instances
+-----------------------------------------
+
+Q1 was first drawn as one vectored xschem instance (``Q1[31:0]``). ngspice
+accepts the names, but a device probe such as ``@q.xdut.xcb.xq1[0].qnpn13g2[gm]``
+can't be parsed, so Q1's summed gm could not be read. Every unit is now its
+own instance (``Q1_0`` to ``Q1_31``).
