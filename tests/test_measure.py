@@ -471,7 +471,7 @@ def settling_reference(tau, start, end, event):
 
 
 def test_tran_known_figures(tmp_path):
-    # The spike just after pd is asserted comes while ic1 is still within 10% of idle
+    # The spike just after pd is asserted is a power-down sample
     spikes = [("a", 0.12e-6, 1.7), ("b", 3.51e-6, 1.4), ("b", PD_ASSERTED[0] + 1e-9, 1.6)]
     columns = tran_columns(tran_grid(), vce_spikes=spikes)
     write_dat(tmp_path / "tran.dat", columns)
@@ -535,6 +535,16 @@ def test_tran_release_tail_ends_where_the_source_starts(tmp_path):
     tail_start = RELEASE + 0.9 * (quiet_end - RELEASE)
     expected = settling_reference(80e-9, tail_start, quiet_end, RELEASE)
     assert values["startup_release_us"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_tran_vce_after_release_is_off_until_the_bias_settles(tmp_path):
+    # 0.15 us after the release ic1 is already near idle, but the start-up
+    # (0.313 us) has not passed, so the spike is an off-state one.
+    spikes = [("b", RELEASE + 0.15e-6, 1.58), ("a", RELEASE + 0.5e-6, 1.45)]
+    write_dat(tmp_path / "tran.dat", tran_columns(tran_grid(), vce_spikes=spikes))
+    values = figures(measure("tran", tmp_path, *SCHEDULE))
+    assert values["vce_off_max_v"] == pytest.approx(1.58)
+    assert values["vce_on_max_v"] == pytest.approx(1.45)
 
 
 def test_tran_rising_ripple_is_reported(tmp_path):

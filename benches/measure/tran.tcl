@@ -132,11 +132,21 @@ if {!($source_amplitude > 0)} {
 set gain_db [datafile::db [expr {$out_amplitude / (0.5 * $source_amplitude)}] "tone gain"]
 
 # Collector-emitter voltages, biased and otherwise
-set pd [datafile::column $table pd]
-set ic1 [datafile::column $table ic1]
+#
+# A sample is biased once pd is low and the start-up time has passed since
+# the ramp or the latest release. IC1 itself can't mark it, because it swings
+# with a large tone and settles before Q2 and Q3 do.
+set settle [expr {max($startup_ramp, $startup_release)}]
+set started $ramp
+set was_high 0
 set biased {}
-foreach level $pd current $ic1 {
-    lappend biased [expr {$level < 0.3 && abs($current - $ic1_idle) <= 0.1 * $ic1_idle}]
+foreach t [datafile::scale $table] level [datafile::column $table pd] {
+    set high [expr {$level >= 0.3}]
+    if {$was_high && !$high} {
+        set started $t
+    }
+    set was_high $high
+    lappend biased [expr {!$high && $t >= $started + $settle}]
 }
 set on_max ""
 set off_max ""
