@@ -57,3 +57,14 @@ Q1 was first drawn as one vectored xschem instance (``Q1[31:0]``). ngspice
 accepts the names, but a device probe such as ``@q.xdut.xcb.xq1[0].qnpn13g2[gm]``
 can't be parsed, so Q1's summed gm could not be read. Every unit is now its
 own instance (``Q1_0`` to ``Q1_31``).
+
+Slow power-down at slow_hot
+---------------------------
+
+The first full signoff run read 12.9 uA with pd asserted at slow_hot, against
+the 10 uA row, while the bias cell alone draws 0.7 uA in power-down. The supply
+current was still falling when it was read, 100 ns after pd. Nothing pulled the
+core's base down, so it discharged only through the QA diodes, and the 64 core
+and slave units kept conducting from vdd while it did. An NMOS switch (MSB)
+now takes the core base to vss in power-down, and the mirror gate pull-ups
+were widened from 1 to 4 um. The same bench reads 1.9 uA at slow_hot.

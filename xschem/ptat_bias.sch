@@ -77,8 +77,9 @@ C {lab_pin.sym} 2420 -340 0 1 {name=l23 lab=vss}
 N 2420 -400 2500 -400 {lab=vss}
 C {lab_pin.sym} 2500 -400 0 1 {name=l24 lab=vss}
 T {1/0.5} 2340 -320 0 0 0.25 0.25 {}
-T {Power-down switches, 1/0.5: only their leakage counts} 2760 -530 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2840 -400 0 0 {name=MSP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Power-down switches, 1/0.5. The gate pull-ups are 4/0.5 to clear
+the mirrors' few pF within tens of ns when hot} 2760 -530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2840 -400 0 0 {name=MSP w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2860 -430 2860 -460 {lab=vdd}
 C {lab_pin.sym} 2860 -460 0 1 {name=l25 lab=vdd}
 N 2820 -400 2790 -400 {lab=pdb_buf}
@@ -87,7 +88,7 @@ N 2860 -370 2860 -340 {lab=pgate}
 C {lab_pin.sym} 2860 -340 0 1 {name=l27 lab=pgate}
 N 2860 -400 2940 -400 {lab=vdd}
 C {lab_pin.sym} 2940 -400 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -400 0 0 {name=MSV w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -400 0 0 {name=MSV w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3300 -430 3300 -460 {lab=vdd}
 C {lab_pin.sym} 3300 -460 0 1 {name=l29 lab=vdd}
 N 3260 -400 3230 -400 {lab=pdb_buf}
@@ -123,6 +124,17 @@ N 4620 -370 4620 -340 {lab=vss}
 C {lab_pin.sym} 4620 -340 0 1 {name=l43 lab=vss}
 N 4620 -400 4700 -400 {lab=vss}
 C {lab_pin.sym} 4700 -400 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 -400 0 0 {name=MSB w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5060 -430 5060 -460 {lab=core_base}
+C {lab_pin.sym} 5060 -460 0 1 {name=l189 lab=core_base}
+N 5020 -400 4990 -400 {lab=pd_buf}
+C {lab_pin.sym} 4990 -400 0 0 {name=l190 lab=pd_buf}
+N 5060 -370 5060 -340 {lab=vss}
+C {lab_pin.sym} 5060 -340 0 1 {name=l191 lab=vss}
+N 5060 -400 5140 -400 {lab=vss}
+C {lab_pin.sym} 5140 -400 0 1 {name=l192 lab=vss}
+T {Core base to vss: left to the QA diodes
+alone it decays for over 100 ns when hot} 4960 -320 0 0 0.25 0.25 {}
 T {Start-up} 120 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MK w=7u l=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 -30 220 -60 {lab=vdd}
