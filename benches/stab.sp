@@ -9,6 +9,8 @@ rpd pdrv pd 1k
 * 50-ohm ports, DC-blocked so that they do not load the bias
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 cb1 p1 pin 1n
+* bleed: pin has no other DC path between the two blocking capacitors
+rbleed pin 0 100meg
 rpad pin padc 15
 cpad padc 0 80f
 xdut pin rfout pd vdd 0 huallo

@@ -10,13 +10,13 @@ C {opin.sym} -40 -260 0 1 {name=p2 lab=out}
 C {iopin.sym} -40 -220 0 1 {name=p3 lab=lp}
 C {ipin.sym} -40 -180 0 0 {name=p4 lab=vb}
 C {iopin.sym} -40 -140 0 1 {name=p5 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 140 -60 0 0 {name=CS model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 140 -60 0 0 {name=CS model=cap_cmim w=9.0e-6 l=9.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 140 -90 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 140 -30 0 0 {name=l2 lab=b}
-C {sg13g2_pr/cap_cmim.sym} 140 100 0 0 {name=CP model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 140 100 0 0 {name=CP model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 140 70 0 0 {name=l3 lab=b}
 C {lab_pin.sym} 140 130 0 0 {name=l4 lab=vss}
-T {Capacitive tap, about 0.55 with Q2's
+T {Capacitive tap, 0.56 with Q2's
 input: it keeps Q2 and its feed off
 the tank, and sets Q2's swing} 170 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 340 -200 0 0 {name=RB w=0.5e-6 l=8.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
