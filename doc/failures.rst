@@ -68,3 +68,29 @@ core's base down, so it discharged only through the QA diodes, and the 64 core
 and slave units kept conducting from vdd while it did. An NMOS switch (MSB)
 now takes the core base to vss in power-down, and the mirror gate pull-ups
 were widened from 1 to 4 um. The same bench reads 1.9 uA at slow_hot.
+
+Noise figure over 4.0 dB at slow_hot
+------------------------------------
+
+The first whole-chain run at every corner read 4.43 dB at slow_hot at
+5.85 GHz. The tank peaked at 5.25 GHz there (5.55 GHz at tt), because hbt wcs
+alone moves it down by 0.18 GHz, and the tap into Q2 was 0.35, so the gain
+stage and the buffer added 0.55 to the noise factor at the band edge. Device
+noise contributions from ``.noise`` at slow_hot, 5.85 GHz, were Q1 0.99, L1's
+loss 0.15, and the gain stage and buffer 0.55 together.
+
+Three attempts were made, each run with the rf bench at slow_hot and the
+twotone bench at fast_cold:
+
+1. Tap widened to 0.56 (CS 9 x 9 um, CP 3 x 3 um) and L1 cut to 5.3 nH, so
+   that the slow_hot tank sits between the band edges: 4.08 dB, IIP3 -10.8 dBm
+   at -30 dBm a tone (-8.0 dBm before). This is the design now.
+2. As 1, with RE cut from 64 to 40 ohm and R2 scaled to keep the stage gain:
+   4.00 dB, but IIP3 fell to -13.7 dBm at fast_cold, too close to the
+   specification's -14 dBm. Not taken.
+3. As 1, with Q2's current raised 29% at the same RE drop (RE 50 ohm, R2
+   82 ohm, L2 0.37 nH): 4.04 dB and IIP3 -10.4 dBm for 1.1 mW more. Not taken.
+
+The row stays open at 4.08 dB. What is left is Q1's own noise (1.0 of the
+noise factor at 85 C), L1's loss (0.15 to 0.20) and Le's (0.05 to 0.06), which
+the coil Q of 10 fixes, and about 0.25 from the gain stage and buffer.
