@@ -110,7 +110,8 @@ foreach t [datafile::scale $table] value [datafile::column $table src] {
 set tail_start [expr {$release + 0.9 * ($quiet_end - $release)}]
 set ic1_released [mean_over $table ic1 $tail_start $quiet_end "release tail"]
 set startup_release [settling $table $release $quiet_end $ic1_released "release"]
-set startup_us [expr {1e6 * max($startup_ramp, $startup_release)}]
+set settle [expr {max($startup_ramp, $startup_release)}]
+set startup_us [expr {1e6 * $settle}]
 
 if {!($tone_frequency > 0)} {
     datafile::fail "tone frequency $tone_frequency is not positive"
@@ -136,7 +137,6 @@ set gain_db [datafile::db [expr {$out_amplitude / (0.5 * $source_amplitude)}] "t
 # A sample is biased once pd is low and the start-up time has passed since
 # the ramp or the latest release. IC1 itself can't mark it, because it swings
 # with a large tone and settles before Q2 and Q3 do.
-set settle [expr {max($startup_ramp, $startup_release)}]
 set started $ramp
 set was_high 0
 set biased {}
