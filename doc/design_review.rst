@@ -38,7 +38,7 @@ First review
        resistance, so nf at slow_hot reads about 4.2 dB at the band edge.
      - High
      - Q1's count from the J_opt study's input-stage noise figure at the
-       slow_hot band edge (32 units at 0.258 mA/um2), R_ptat of 20% rsil and
+       slow_hot band edge (32 units at 0.258 mA/um2, from ``make jopt``), R_ptat of 20% rsil and
        80% rhigh, the tank centred between the corners.
      - rf at slow_hot in the signoff run: 4.08 dB, against an aim of 3.8 dB
        and the specification's 4.0 dB. The row is open, with three attempts

@@ -75,9 +75,10 @@ Noise figure over 4.0 dB at slow_hot
 The first whole-chain run at every corner read 4.43 dB at slow_hot at
 5.85 GHz. The tank peaked at 5.25 GHz there (5.55 GHz at tt), because hbt wcs
 alone moves it down by 0.18 GHz, and the tap into Q2 was 0.35, so the gain
-stage and the buffer added 0.55 to the noise factor at the band edge. Device
-noise contributions from ``.noise`` at slow_hot, 5.85 GHz, were Q1 0.99, L1's
-loss 0.15, and the gain stage and buffer 0.55 together.
+stage and the buffer added 0.55 to the noise factor at the band edge. The rf
+bench's deck, rerun with a per-device ``.noise`` summary at slow_hot and
+5.85 GHz, gave Q1 0.99, L1's loss 0.15, and the gain stage and buffer 0.55
+together.
 
 Three attempts were made, each run with the rf bench at slow_hot and the
 twotone bench at fast_cold:

@@ -108,8 +108,9 @@ failed is on the pending list.
 
 ## J_opt
 
-The study sweeps NF_MIN of a single npn13G2 at 5.5 GHz, fitting the noise
-parameters from `.noise` runs at several source impedances. The kit model puts
+The study (`make jopt`, schematic-level device runs) sweeps NF_MIN of a single
+npn13G2 at 5.5 GHz, fitting the noise parameters from `.noise` runs at several
+source impedances. The kit model puts
 J_opt at 1.22 mA/um2, and NF_MIN stays within 0.1 dB of its minimum down to
 0.257 mA/um2. Q1 is 32 units, the count at that low-density end, which also
 gives the input stage's best noise figure at the slow_hot band edge
