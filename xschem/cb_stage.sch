@@ -10,7 +10,9 @@ C {iopin.sym} -40 -260 0 1 {name=p2 lab=e}
 C {iopin.sym} -40 -220 0 1 {name=p3 lab=c}
 C {iopin.sym} -40 -180 0 1 {name=p4 lab=rail}
 C {ipin.sym} -40 -140 0 0 {name=p5 lab=vb}
-C {iopin.sym} -40 -100 0 1 {name=p6 lab=vss}
+C {ipin.sym} -40 -100 0 0 {name=p7 lab=lim}
+C {iopin.sym} -40 -60 0 1 {name=p8 lab=vdd}
+C {iopin.sym} -40 -20 0 1 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 140 -60 1 0 {name=CDC model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 T {5 pF DC block: an outside
 DC path can't move IC1} 90 -140 0 0 0.25 0.25 {}
@@ -47,6 +49,22 @@ C {lab_pin.sym} 420 330 0 0 {name=l20 lab=vss}
 C {capa.sym} 520 300 0 0 {name=CW5 value=2f lvs_ignore=open}
 C {lab_pin.sym} 520 270 0 0 {name=l21 lab=rail}
 C {lab_pin.sym} 520 330 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1000 100 0 0 {name=QL model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 70 0 1 {name=n1 lab=vdd}
+C {lab_pin.sym} 980 100 0 0 {name=n2 lab=lim}
+C {lab_pin.sym} 1020 130 0 1 {name=n3 lab=c}
+C {lab_pin.sym} 1020 100 0 1 {name=n4 lab=vss}
+T {Tank limiter: conducts once c falls about 0.2 V
+below the rail, which caps the swing into Q2.
+lim sits one diode above the rail (bias cell)} 1040 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CL model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 70 0 1 {name=n5 lab=lim}
+C {lab_pin.sym} 1300 130 0 1 {name=n6 lab=vss}
+T {0.3 pF: holds lim through
+the limiter's base current} 1330 80 0 0 0.25 0.25 {}
+C {capa.sym} 620 300 0 0 {name=CW6 value=2f lvs_ignore=open}
+C {lab_pin.sym} 620 270 0 1 {name=n7 lab=lim}
+C {lab_pin.sym} 620 330 0 1 {name=n8 lab=vss}
 T {Q1: 32 unit emitters, 0.26 mA/um2 at 0.52 mA, the low end of the NF_MIN
 plateau (J_opt study). Units, so the ratio to the replica holds under mismatch} 100 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 140 500 0 0 {name=Q1_0 model=npn13G2 spiceprefix=X Nx=1}

@@ -10,6 +10,7 @@ C {opin.sym} -40 -520 0 1 {name=p2 lab=vb1}
 C {opin.sym} -40 -480 0 1 {name=p3 lab=vb2}
 C {opin.sym} -40 -440 0 1 {name=p4 lab=vb3}
 C {iopin.sym} -40 -400 0 1 {name=p5 lab=rail}
+C {opin.sym} -40 -280 0 1 {name=p8 lab=lim}
 C {iopin.sym} -40 -360 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -40 -320 0 1 {name=p7 lab=vss}
 T {Power-down buffer} 120 -530 0 0 0.3 0.3 {}
@@ -107,8 +108,8 @@ C {lab_pin.sym} 3740 -340 0 1 {name=l35 lab=vss}
 N 3740 -400 3820 -400 {lab=vss}
 C {lab_pin.sym} 3820 -400 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4160 -400 0 0 {name=MS2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 4180 -430 4180 -460 {lab=vb2}
-C {lab_pin.sym} 4180 -460 0 1 {name=l37 lab=vb2}
+N 4180 -430 4180 -460 {lab=vb2_off}
+C {lab_pin.sym} 4180 -460 0 1 {name=l37 lab=vb2_off}
 N 4140 -400 4110 -400 {lab=pd_buf}
 C {lab_pin.sym} 4110 -400 0 0 {name=l38 lab=pd_buf}
 N 4180 -370 4180 -340 {lab=vss}
@@ -218,6 +219,34 @@ N 4180 0 4240 0 {lab=vss}
 C {lab_pin.sym} 4240 0 0 1 {name=l72 lab=vss}
 T {4 emitters: VBE about 0.78 V
 at 0.3 mA, rail 0.80 V with RL} 4100 80 0 0 0.25 0.25 {}
+T {Slow release of vb2} 5000 -530 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 5080 -400 0 0 {name=RS2 w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5080 -430 0 1 {name=n1 lab=vb2}
+C {lab_pin.sym} 5080 -370 0 1 {name=n2 lab=vb2_off}
+C {sg13g2_pr/cap_cmim.sym} 5380 -400 0 0 {name=CV2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5380 -430 0 1 {name=n3 lab=vb2}
+C {lab_pin.sym} 5380 -370 0 1 {name=n4 lab=vss}
+T {51 kohm and 1.4 pF: Q2 turns off over
+about 70 ns at power-down. An abrupt
+turn-off rings L2 and Le2 and takes
+Q2's Vce past 1.6 V} 5020 -320 0 0 0.25 0.25 {}
+T {Tank limiter reference} 5000 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5080 0 0 0 {name=MLM w=14u l=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5100 -30 0 1 {name=n5 lab=vdd}
+C {lab_pin.sym} 5060 0 0 0 {name=n6 lab=pgate}
+C {lab_pin.sym} 5100 30 0 1 {name=n7 lab=lim}
+C {lab_pin.sym} 5100 0 0 1 {name=n8 lab=vdd}
+T {Half a mirror unit: 8 uA,
+lim ready 30 ns after pgate} 5020 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 5520 0 0 0 {name=QM[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5540 -30 0 1 {name=n9 lab=lim}
+C {lab_pin.sym} 5500 0 0 0 {name=n10 lab=lim}
+C {lab_pin.sym} 5540 30 0 1 {name=n11 lab=rail}
+C {lab_pin.sym} 5540 0 0 1 {name=n12 lab=vss}
+T {16 units one VBE above the rail at 0.5 uA
+each. The single-unit limiter in cb_stage
+then idles at 0.5 uA and takes 1 mA once c
+is 0.2 V below the rail} 5460 80 0 0 0.25 0.25 {}
 T {Delta-VBE core: NF VT ln 8 across R_ptat} 120 270 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=MP1 w=28u l=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 370 220 340 {lab=vdd}
@@ -260,21 +289,22 @@ C {lab_pin.sym} 1540 460 0 1 {name=l87 lab=vss}
 N 1540 400 1600 400 {lab=vss}
 C {lab_pin.sym} 1600 400 0 1 {name=l88 lab=vss}
 T {4 units} 1460 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1960 400 0 0 {name=RPS w=0.5e-6 l=47.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1960 400 0 0 {name=RPP w=2e-6 l=7.31e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1960 370 1960 340 {lab=core_emit}
 C {lab_pin.sym} 1960 340 0 1 {name=l89 lab=core_emit}
 N 1960 430 1960 460 {lab=ptat_mid}
 C {lab_pin.sym} 1960 460 0 1 {name=l90 lab=ptat_mid}
-T {rsil, 20% of R_ptat
-(3.32 kohm): +3100 ppm/K} 1900 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2400 400 0 0 {name=RPH w=4e-6 l=7.56e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {rppd, 30% of R_ptat
+(3.32 kohm): +170 ppm/K, 10% spread} 1900 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 2400 400 0 0 {name=RPH w=4e-6 l=6.58e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2400 370 2400 340 {lab=ptat_mid}
 C {lab_pin.sym} 2400 340 0 1 {name=l91 lab=ptat_mid}
 N 2400 430 2400 460 {lab=vss}
 C {lab_pin.sym} 2400 460 0 1 {name=l92 lab=vss}
-T {rhigh, 80%, 30 um2: -2300 ppm/K.
-The pair has -1200 ppm/K, so gm1
-rises about 7% at 85 C} 2340 480 0 0 0.25 0.25 {}
+T {rhigh, 70%, 26 um2: -2300 ppm/K. The
+pair lifts gm1 at 85 C, where noise binds,
+and the rppd share keeps slow_cold's 1/gm
+from rhigh's wide corner spread} 2340 480 0 0 0.25 0.25 {}
 T {Q1 replica at 8/32 scale of Q1 and its feed} 2760 270 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2840 400 0 0 {name=MB1[7:0] w=28u l=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2860 370 2860 340 {lab=vdd}
@@ -304,12 +334,12 @@ N 3720 430 3720 460 {lab=rep1_b}
 C {lab_pin.sym} 3720 460 0 1 {name=l102 lab=rep1_b}
 T {8 kohm:
 Q1's 2 kohm x 32/8} 3660 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 4160 400 0 0 {name=RE1 w=2e-6 l=11.74e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 4160 400 0 0 {name=RE1 w=2e-6 l=14.66e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N 4160 370 4160 340 {lab=rep1_e}
 C {lab_pin.sym} 4160 340 0 1 {name=l103 lab=rep1_e}
 N 4160 430 4160 460 {lab=vss}
 C {lab_pin.sym} 4160 460 0 1 {name=l104 lab=vss}
-T {45.6 ohm: Le's 11.4 ohm
+T {55 ohm: Le's 13.8 ohm
 x 32/8, rsil for a
 metal-like TC} 4100 480 0 0 0.25 0.25 {}
 T {Q2 and Q3 current: VT/rsil from a slave pair, less a share of PTAT} 120 670 0 0 0.3 0.3 {}
@@ -358,10 +388,10 @@ of the slave current} 1460 880 0 0 0.25 0.25 {}
 T {Q2 needs a current that rises less than PTAT with temperature, because its collector
 drop grows while VBE falls, and Q3 needs rfout above 0.35 V when cold. The slave current
 tracks VT/rsil and is pulled partly toward PTAT by its log term. Subtracting 6 uA of PTAT
-leaves Q2 15 to 25 mV of collector-base margin at both slow corners with the rsil loads
-of ce_stage.} 120 970 0 0 0.25 0.25 {}
+leaves Q2 about 0.11 V of collector-base margin at both slow corners with its rppd load
+in ce_stage.} 120 970 0 0 0.25 0.25 {}
 T {Q2 replica} 1880 670 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 800 0 0 {name=MB2[13:0] w=48u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 800 0 0 {name=MB2[27:0] w=48u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1980 770 1980 740 {lab=vdd}
 C {lab_pin.sym} 1980 740 0 1 {name=l119 lab=vdd}
 N 1940 800 1910 800 {lab=sgate}
@@ -370,9 +400,9 @@ N 1980 830 1980 860 {lab=vb2}
 C {lab_pin.sym} 1980 860 0 1 {name=l121 lab=vb2}
 N 1980 800 2060 800 {lab=vdd}
 C {lab_pin.sym} 2060 800 0 1 {name=l122 lab=vdd}
-T {14 units: 250 uA,
-Q2's 3.5 mA / 14} 1900 880 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 2400 800 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
+T {28 units: 500 uA,
+Q2's 3.5 mA / 7} 1900 880 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 2400 800 0 0 {name=QR2[1:0] model=npn13G2 spiceprefix=X Nx=1}
 N 2420 770 2420 740 {lab=vb2}
 C {lab_pin.sym} 2420 740 0 1 {name=l123 lab=vb2}
 N 2380 800 2350 800 {lab=rep2_b}
@@ -381,22 +411,22 @@ N 2420 830 2420 860 {lab=rep2_e}
 C {lab_pin.sym} 2420 860 0 1 {name=l125 lab=rep2_e}
 N 2420 800 2480 800 {lab=vss}
 C {lab_pin.sym} 2480 800 0 1 {name=l126 lab=vss}
-T {1 emitter at Q2's density} 2340 880 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2840 800 0 0 {name=RB2 w=0.5e-6 l=117e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 units at Q2's density} 2340 880 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2840 800 0 0 {name=RB2 w=0.5e-6 l=224e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2840 770 2840 740 {lab=vb2}
 C {lab_pin.sym} 2840 740 0 1 {name=l127 lab=vb2}
 N 2840 830 2840 860 {lab=rep2_b}
 C {lab_pin.sym} 2840 860 0 1 {name=l128 lab=rep2_b}
-T {60 kohm: Q2's 4.3 kohm x 14} 2780 880 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 3280 800 0 0 {name=RE2 w=2e-6 l=6.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {113 kohm: Q2's 16 kohm x 7} 2780 880 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 3280 800 0 0 {name=RE2 w=2e-6 l=35.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N 3280 770 3280 740 {lab=rep2_e}
 C {lab_pin.sym} 3280 740 0 1 {name=l129 lab=rep2_e}
 N 3280 830 3280 860 {lab=vss}
 C {lab_pin.sym} 3280 860 0 1 {name=l130 lab=vss}
-T {900 ohm: RE2's 64 ohm x 14.
-Q2's drops scale with this
-rppd, not with the rsil
-in ce_stage} 3220 880 0 0 0.25 0.25 {}
+T {128 ohm: 7 x (RE 12 ohm + Le2's
+6.2 ohm). Le2's share does not
+track rsil, so Q2 runs 7% hotter
+at slow_hot, where noise binds} 3220 880 0 0 0.25 0.25 {}
 T {Q3 replica} 3640 670 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3720 800 0 0 {name=MB3[13:0] w=48u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3740 770 3740 740 {lab=vdd}
@@ -501,6 +531,12 @@ C {lab_pin.sym} 360 1830 0 0 {name=l184 lab=vss}
 C {capa.sym} 520 1800 0 0 {name=CW22 value=10f lvs_ignore=open}
 C {lab_pin.sym} 520 1770 0 0 {name=l185 lab=vb3}
 C {lab_pin.sym} 520 1830 0 0 {name=l186 lab=vss}
+C {capa.sym} 840 1800 0 0 {name=CW24 value=10f lvs_ignore=open}
+C {lab_pin.sym} 840 1770 0 1 {name=n13 lab=lim}
+C {lab_pin.sym} 840 1830 0 1 {name=n14 lab=vss}
+C {capa.sym} 1000 1800 0 0 {name=CW25 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1000 1770 0 1 {name=n15 lab=vb2_off}
+C {lab_pin.sym} 1000 1830 0 1 {name=n16 lab=vss}
 C {capa.sym} 680 1800 0 0 {name=CW23 value=10f lvs_ignore=open}
 C {lab_pin.sym} 680 1770 0 0 {name=l187 lab=rail}
 C {lab_pin.sym} 680 1830 0 0 {name=l188 lab=vss}

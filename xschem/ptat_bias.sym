@@ -26,6 +26,9 @@ T {vb3} 65 -26 0 1 0.2 0.2 {}
 B 5 87.5 17.5 92.5 22.5 {name=rail dir=inout}
 L 7 70 20 90 20 {}
 T {rail} 65 14 0 1 0.2 0.2 {}
+B 5 87.5 37.5 92.5 42.5 {name=lim dir=out}
+L 7 70 40 90 40 {}
+T {lim} 65 34 0 1 0.2 0.2 {}
 B 5 -92.5 37.5 -87.5 42.5 {name=vdd dir=inout}
 L 7 -90 40 -70 40 {}
 T {vdd} -65 34 0 0 0.2 0.2 {}
