@@ -37,18 +37,34 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save vdd i(vdd) pd i(v.xdut.vsense) rfout src xdut.c xdut.e xdut.c2 xdut.xce.b xdut.xce.e
+save vdd i(vdd) pd i(v.xdut.vsense) rfout src xdut.c xdut.e xdut.lim xdut.rail xdut.c2 xdut.xce.b
++ xdut.xce.ei xdut.xef.b xdut.xef.cq3 xdut.vb1 xdut.vb2 xdut.vb3 xdut.xbias.clamp xdut.xbias.core_base
++ xdut.xbias.pgate xdut.xbias.core_emit xdut.xbias.sgate xdut.xbias.slave_emit xdut.xbias.rep1_e
++ xdut.xbias.rep2_e xdut.xbias.rep3_e
 tran 1n 1.35u
 let idd = -i(vdd)
 let ic1 = i(v.xdut.vsense)
 let vcb2 = v(xdut.c2) - v(xdut.xce.b)
+let vcb3 = v(xdut.xef.cq3) - v(xdut.xef.b)
+
+* Collector-emitter voltage of every npn13G2, each at its own nets
 let vce_q1 = v(xdut.c) - v(xdut.e)
-let vce_q2 = v(xdut.c2) - v(xdut.xce.e)
-let vce_q3 = v(vdd) - v(rfout)
+let vce_ql = v(vdd) - v(xdut.c)
+let vce_q2 = v(xdut.c2) - v(xdut.xce.ei)
+let vce_q3 = v(xdut.xef.cq3) - v(rfout)
+let vce_qc = v(xdut.xbias.clamp)
+let vce_qm = v(xdut.lim) - v(xdut.rail)
+let vce_qa = v(xdut.xbias.core_base)
+let vce_qb = v(xdut.xbias.pgate) - v(xdut.xbias.core_emit)
+let vce_qs = v(xdut.xbias.sgate) - v(xdut.xbias.slave_emit)
+let vce_qr1 = v(xdut.vb1) - v(xdut.xbias.rep1_e)
+let vce_qr2 = v(xdut.vb2) - v(xdut.xbias.rep2_e)
+let vce_qr3 = v(xdut.vb3) - v(xdut.xbias.rep3_e)
+
 let vdd = v(vdd)
 let pd = v(pd)
 let rfout = v(rfout)
 let src = v(src)
-wrdata tran.dat vdd idd pd ic1 rfout src vcb2 vce_q1 vce_q2 vce_q3
+wrdata tran.dat vdd idd pd ic1 rfout src vcb2 vcb3 vce_q1 vce_ql vce_q2 vce_q3 vce_qc vce_qm vce_qa vce_qb vce_qs vce_qr1 vce_qr2 vce_qr3
 .endc
 .end

@@ -449,7 +449,8 @@ def tran_columns(time, ramp_tau=50e-9, release_tau=80e-9, ring=0.0, ripple_tau=1
         target = vce_a if column == "a" else vce_b
         target[np.argmin(np.abs(time - start))] = value
     return {"time": time, "vdd": vdd, "idd": idd, "pd": pd, "ic1": ic1, "rfout": rfout,
-            "src": src, "vcb2": np.where(on, 0.6, 0.0), "vce_q1": vce_a, "vce_q2": vce_b}
+            "src": src, "vcb2": np.where(on, 0.6, 0.0), "vcb3": np.where(on, 0.25, 0.0),
+            "vce_q1": vce_a, "vce_q2": vce_b}
 
 
 def ripple_reference(ripple_tau):
@@ -480,6 +481,7 @@ def test_tran_known_figures(tmp_path):
     # A plain average of the uneven samples would read below 11 mW
     assert values["power_mw"] == pytest.approx(12.0, rel=1e-6)
     assert values["vcb2_idle_v"] == pytest.approx(0.6, rel=1e-6)
+    assert values["vcb3_idle_v"] == pytest.approx(0.25, rel=1e-6)
     assert values["rfout_idle_v"] == pytest.approx(0.9, rel=1e-6)
     assert values["idd_pd_ua"] == pytest.approx(2.0, rel=1e-6)
 
@@ -498,6 +500,8 @@ def test_tran_known_figures(tmp_path):
     assert values["vce_max_v"] == pytest.approx(1.7)
     assert values["vce_off_max_v"] == pytest.approx(1.7)
     assert values["vce_on_max_v"] == pytest.approx(1.4)
+    assert values["vce_on_q1_v"] == pytest.approx(1.2)
+    assert values["vce_on_q2_v"] == pytest.approx(1.4)
 
 
 def test_tran_slower_ramp_ringing_release_and_biased_vce_peak(tmp_path):
@@ -518,6 +522,8 @@ def test_tran_slower_ramp_ringing_release_and_biased_vce_peak(tmp_path):
     assert values["vce_max_v"] == pytest.approx(1.55)
     assert values["vce_on_max_v"] == pytest.approx(1.55)
     assert values["vce_off_max_v"] == pytest.approx(1.3)
+    assert values["vce_on_q1_v"] == pytest.approx(1.55)
+    assert values["vce_on_q2_v"] == pytest.approx(1.0)
 
 
 def test_tran_release_tail_ends_where_the_source_starts(tmp_path):
@@ -573,6 +579,7 @@ def test_tran_tone_phase_and_window(tmp_path):
     ("unsettled", "not settled"),
     ("no_vce", "vce_"),
     ("no_src", "src"),
+    ("no_vcb3", "vcb3"),
     ("backwards", "increasing"),
     ("nan", "does not parse"),
     ("no_file", "tran.dat"),
@@ -592,6 +599,8 @@ def test_tran_damaged_input_fails(tmp_path, damage, text):
         del columns["vce_q1"], columns["vce_q2"]
     elif damage == "no_src":
         del columns["src"]
+    elif damage == "no_vcb3":
+        del columns["vcb3"]
     elif damage == "backwards":
         columns["time"] = time.copy()
         columns["time"][100] = columns["time"][98]

@@ -12,7 +12,7 @@ set release [dict get $options --release]
 lassign [dict get $options --tone] tone_start tone_end tone_frequency
 
 set table [datafile::read [file join $dir tran.dat] time]
-datafile::require $table vdd idd pd ic1 rfout src vcb2
+datafile::require $table vdd idd pd ic1 rfout src vcb2 vcb3
 set vce_names [lsearch -all -inline -glob [dict get $table names] vce_*]
 if {[llength $vce_names] == 0} {
     datafile::fail "tran.dat: no vce_* columns"
@@ -36,6 +36,7 @@ foreach vdd [datafile::column $idle vdd] idd [datafile::column $idle idd] {
 }
 set power_mw [expr {1e3 * [datafile::mean [datafile::scale $idle] $power "idle power"]}]
 set vcb2_idle [mean_over $idle vcb2 $idle_start $idle_end "idle"]
+set vcb3_idle [mean_over $idle vcb3 $idle_start $idle_end "idle"]
 set rfout_idle [mean_over $idle rfout $idle_start $idle_end "idle"]
 set ic1_idle [mean_over $idle ic1 $idle_start $idle_end "idle"]
 
@@ -150,16 +151,22 @@ foreach t [datafile::scale $table] level [datafile::column $table pd] {
 }
 set on_max ""
 set off_max ""
+set devices {}
 foreach name $vce_names {
+    set device_max ""
     foreach value [datafile::column $table $name] on $biased {
         if {$on} {
             if {$on_max eq "" || $value > $on_max} {
                 set on_max $value
             }
+            if {$device_max eq "" || $value > $device_max} {
+                set device_max $value
+            }
         } elseif {$off_max eq "" || $value > $off_max} {
             set off_max $value
         }
     }
+    lappend devices [string map {vce_ vce_on_} $name]_v $device_max
 }
 if {$on_max eq ""} {
     datafile::fail "tran.dat has no biased samples for vce_on_max_v"
@@ -168,9 +175,10 @@ if {$off_max eq ""} {
     datafile::fail "tran.dat has no start-up or power-down samples for vce_off_max_v"
 }
 
-datafile::print [list \
+datafile::print [concat [list \
     power_mw $power_mw \
     vcb2_idle_v $vcb2_idle \
+    vcb3_idle_v $vcb3_idle \
     rfout_idle_v $rfout_idle \
     ripple_mv $ripple_mv \
     ripple_decay $ripple_decay \
@@ -181,5 +189,5 @@ datafile::print [list \
     gain_db $gain_db \
     vce_max_v [expr {max($on_max, $off_max)}] \
     vce_on_max_v $on_max \
-    vce_off_max_v $off_max]
+    vce_off_max_v $off_max] $devices]
 exit 0
