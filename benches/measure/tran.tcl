@@ -1,5 +1,5 @@
 # Power, ripple, start-up, tone gain and device voltages from the whole-circuit transient
-source [file join [file dirname [file normalize [info script]]] datafile.tcl]
+source [file join [file dirname [file normalize [info script]]] bias.tcl]
 
 set options [datafile::options $argv \
     {--ramp 1 --idle 2 --ripple 2 --pdoff 2 --release 1 --tone 3}]
@@ -18,26 +18,17 @@ if {[llength $vce_names] == 0} {
     datafile::fail "tran.dat: no vce_* columns"
 }
 
-proc mean_over {table name start end what} {
-    set window [datafile::window $table $start $end $what]
-    return [datafile::mean [datafile::scale $window] [datafile::column $window $name] $what]
-}
-
 proc peak_to_peak {table name start end what} {
     set values [datafile::column [datafile::window $table $start $end $what] $name]
     return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
 }
 
 # Idle bias and power
-set idle [datafile::window $table $idle_start $idle_end "idle"]
-set power {}
-foreach vdd [datafile::column $idle vdd] idd [datafile::column $idle idd] {
-    lappend power [expr {$vdd * $idd}]
-}
-set power_mw [expr {1e3 * [datafile::mean [datafile::scale $idle] $power "idle power"]}]
-set vcb2_idle [mean_over $idle vcb2 $idle_start $idle_end "idle"]
-set rfout_idle [mean_over $idle rfout $idle_start $idle_end "idle"]
-set ic1_idle [mean_over $idle ic1 $idle_start $idle_end "idle"]
+set idle [bias::idle $table $idle_start $idle_end]
+set power_mw [dict get $idle power_mw]
+set vcb2_idle [dict get $idle vcb2]
+set rfout_idle [dict get $idle rfout]
+set ic1_idle [dict get $idle ic1]
 
 # Ripple after the kick
 set span [expr {$ripple_end - $ripple_start}]
@@ -52,41 +43,7 @@ if {!($first_quarter > 0)} {
 set ripple_decay [expr {$last_quarter / $first_quarter}]
 
 # Power-down current
-set idd_pd_ua [expr {1e6 * [mean_over $table idd $pdoff_start $pdoff_end "power-down"]}]
-
-# Settling of ic1 into 2% of its final value
-proc settling {table event end final what} {
-    if {!($final > 0)} {
-        datafile::fail "ic1 settles to $final A after the $what, expected a positive current"
-    }
-    set band [expr {0.02 * $final}]
-    set window [datafile::window $table $event $end "$what settling"]
-    set time [datafile::scale $window]
-    set ic1 [datafile::column $window ic1]
-
-    set last -1
-    set index 0
-    foreach value $ic1 {
-        if {abs($value - $final) > $band} {
-            set last $index
-        }
-        incr index
-    }
-    if {$last < 0} {
-        return 0.0
-    }
-    if {$last == [llength $ic1] - 1} {
-        datafile::fail "ic1 has not settled within 2% of $final A by [lindex $time end] s after the $what"
-    }
-
-    set t0 [lindex $time $last]
-    set t1 [lindex $time [expr {$last + 1}]]
-    set y0 [lindex $ic1 $last]
-    set y1 [lindex $ic1 [expr {$last + 1}]]
-    set edge [expr {$y0 > $final ? $final + $band : $final - $band}]
-    set crossing [expr {$t1 > $t0 ? $t0 + ($edge - $y0) / ($y1 - $y0) * ($t1 - $t0) : $t1}]
-    return [expr {$crossing - $event}]
-}
+set idd_pd_ua [expr {1e6 * [bias::mean_over $table idd $pdoff_start $pdoff_end "power-down"]}]
 
 if {!($ramp < $idle_start)} {
     datafile::fail "the ramp at $ramp s must come before the idle window at $idle_start s"
@@ -94,22 +51,7 @@ if {!($ramp < $idle_start)} {
 if {!($release < $tone_start)} {
     datafile::fail "the release at $release s must come before the tone window at $tone_start s"
 }
-set startup_ramp [settling $table $ramp $idle_end $ic1_idle "ramp"]
-
-# The quiet stretch after the release ends where the source first moves,
-# which can be before the tone window because the tank needs time to fill.
-set quiet_end $tone_start
-set previous $release
-foreach t [datafile::scale $table] value [datafile::column $table src] {
-    if {$t > $release && $t < $quiet_end && $value != 0} {
-        set quiet_end $previous
-        break
-    }
-    set previous $t
-}
-set tail_start [expr {$release + 0.9 * ($quiet_end - $release)}]
-set ic1_released [mean_over $table ic1 $tail_start $quiet_end "release tail"]
-set startup_release [settling $table $release $quiet_end $ic1_released "release"]
+lassign [bias::startup $table $ramp $idle_end $ic1_idle $release $tone_start] startup_ramp startup_release
 set settle [expr {max($startup_ramp, $startup_release)}]
 set startup_us [expr {1e6 * $settle}]
 
