@@ -88,10 +88,100 @@ failed is on the pending list.
 | `make` | Builds the netlists, runs the rf, stab, rin and tran benches at tt and prints the results table |
 | `make check` | The test command. Builds the netlists, runs the tests (pytest) and the whole `signoff run` at every corner with the mismatch samples, then prints `signoff/pending` |
 | `make jopt` | The J_opt study of npn13G2, which writes `doc/jopt.csv`, `doc/jopt_count.csv` and `doc/jopt.png` |
-| `make records` | Runs that are too long for CI (300 mismatch samples, the rin cross-checks, a two-tone run at fast_cold), written to `doc/records.txt` |
-| `make twotone` | The whole-chain two-tone run at fast_cold alone |
+| `make records` | Runs kept outside CI, written to `doc/records.txt` (see below) |
 
 `.ci/run` installs what CI needs and runs `make check`.
+
+## Records outside CI
+
+`make records` runs each record below as `signoff sim
+records/huallo_records.toml BENCH --corner CORNER`, with one core a run and
+three runs at once, and writes one line a run to `doc/records.txt`. The line
+is signoff's summary of the run, followed by the time that the run took. A run
+that misses a row still gives its line, because its figures are what we want
+to keep. Any other failure stops the target and leaves `doc/records.txt` as it
+was. Each group also has its own target, which prints its lines and writes no
+file. A whole `make records` takes about an hour, so start it in the
+background.
+
+| Target | Runs | What they show |
+|---|---|---|
+| `make rin` | rin_gm at tt and slow_hot, rin and rin_dcblock at tt, rin with 300 samples at tt | Q1's 1/gm against its summed device gm, the DC block, and the spread |
+| `make noise-split` | noise_split_5p15, noise_split_5p5 and noise_split_5p85 at the four corners | Each instance's share of F - 1 |
+| `make startup` | startup with 30 samples at slow_hot and at slow_cold | Q2's idle collector-base voltage and the start-up time under mismatch |
+| `make twotone` | twotone at the four corners | IIP3 of the whole chain, with its IM3 slope |
+| `make crossings` | rf, stab and rin at the five crossings | The shortest benches at the crossings |
+| `make crossings-tran` | tran at the five crossings | Not part of `make records` |
+
+The run folders are `build/signoff/rec_BENCH.CORNER` (with `.SAMPLES` for a
+mismatch run), and the logs and lines are in `build/records/`.
+
+### Noise split
+
+The noise_split bench is the rf bench's circuit with three one-point `noise`
+analyses that keep each device's contribution (5.15, 5.5 and 5.85 GHz). The
+deck writes the noise plot of each to a file, and
+`benches/measure/noise_split.tcl` reads one of them. A device's share of
+F - 1 is its output noise, squared, over the output noise that the 290 K
+source would give through the same gain, 4kT0 x 50 ohm x (onoise/inoise)^2.
+Every device is charged to the subcircuit instance that holds it, so the
+kit's npn13G2, rsil and MOS cells and our coil each count as one, and the
+units of an array are charged together (xq1_0 to xq1_31 become
+`xdut_xcb_xq1`). Names are printed with underscores in place of dots, for
+example:
+
+| Figure | Instance |
+|---|---|
+| `xdut_xcb_xq1` | Q1, 32 units |
+| `xdut_xl1` | L1's loss |
+| `xdut_xle` | Le's loss |
+| `xdut_xce_xre`, `xdut_xce_xr2` | RE and R2 |
+| `xdut_xce_xq2a`, `xdut_xce_xq2b` | The two halves of Q2 |
+| `rpad` | The pad model's 15 ohm |
+
+Shares above 0.002 are printed, along with their sum over every device
+(`f_minus_1`), the noise figure from that sum (`nf_db`) and the one from
+inoise as the rf bench takes it (`nf_inoise_db`). The script fails when the
+sum and inoise disagree by more than 1e-4 of F - 1, which is what counting a
+device's parts as well as its total would do. Each frequency is its own
+bench because signoff's summary line shows at most 30 figures.
+
+### Two-tone run
+
+Two tones at 5.495 and 5.505 GHz start at 0.2 us at -48 dBm each and step to
+-42 dBm at 0.6 us. IM3 is read over 0.4 to 0.6 us and 0.62 to 0.82 us, two
+beats each. At -36 and -30 dBm the IM3 slope read 3.66 at fast_cold, so those
+levels were outside the weakly nonlinear range. The deck runs at fixed 2 ps
+steps with reltol 1e-6, because steps that follow the 10 MHz envelope make
+IM3 of their own (the deck's comment gives the figures). `im3_margin_db` is
+the smaller IM3 of the two windows over the largest amplitude at the
+half-spacing bins, where no product falls, so it shows how far IM3 stands
+above the numerical floor. An IM3 slope within 3 +- 0.3 and a margin of
+40 dB or more make a trustworthy IIP3.
+
+### Start-up bench
+
+The startup bench is the tran bench without the tones, the kick and the step
+pacing. It ramps the supply, idles, asserts pd from 0.5 to 0.65 us and runs
+to 1.0 us, which takes seconds instead of five minutes.
+`benches/measure/startup.tcl` and `tran.tcl` share their procedures in
+`benches/measure/bias.tcl`, so both give the same idle, power-down and
+start-up figures on the same data.
+
+### Crossings
+
+The specification's supply and temperature ranges allow process crossings
+beyond the four corners of the limits. They are defined as corners in
+`records/huallo_records.toml`, which signoff accepts next to the included
+ones.
+
+| Corner | Process | res, cap | hbt | vdd (V) | temp (C) |
+|---|---|---|---|---|---|
+| fast_hot | ff | bcs | bcs | 1.425 | 85 |
+| slow_hbt_cold | ss | bcs | wcs | 1.425 | -20 |
+| slow_hbt_hot | ss | bcs | wcs | 1.425 | 85 |
+| fast_hbt_cold | ff | wcs | bcs | 1.425 | -20 |
+| fast_hbt_hot | ff | wcs | bcs | 1.425 | 85 |
 
 ## Layout of the repository
 
@@ -102,7 +192,7 @@ failed is on the pending list.
 | `benches/` | ngspice decks, and `benches/measure/` the Tcl measurements that read their output |
 | `jopt/` | J_opt study (Python) |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
-| `records/` | Configuration of the runs kept outside CI |
+| `records/` | Configuration of the runs kept outside CI and the crossing corners |
 | `doc/` | Design review, design failures, J_opt curves and records |
 | `tests/` | Tests of the measurements and the J_opt fit, with their inputs in `tests/cases/` |
 
