@@ -52,7 +52,8 @@ First review
      - tran at fast_cold in the signoff run: Q1's largest Vce is 1.43 V with
        the tone (aim 1.55 V). The largest of any device in any state is
        1.596 V (Q2 at vdd as pd is asserted during the tone). The fast and hot
-       crossing has not been run yet.
+       crossing (ff, bcs, 85 C, 1.425 V) has had rf, stab and rin in ``make
+       records``, but not its tran run yet (``make crossings-tran``).
    * - R4
      - Summing 32 device gm probes fails on an extracted netlist, whose
        devices are renumbered.
@@ -72,7 +73,11 @@ First review
        than PTAT, through replicas of each stage.
      - tran idle points in the signoff run, v(c2) - v(b2): 0.068 V (tt),
        0.021 V (slow_hot), 0.046 V (slow_cold), 0.105 V (fast_cold); rfout:
-       0.441, 0.443, 0.374 and 0.445 V.
+       0.441, 0.443, 0.374 and 0.445 V. Over 30 mismatch samples of the
+       startup bench in ``make records``, v(c2) - v(b2) spans -0.054 to
+       0.062 V at slow_hot and -0.024 to 0.086 V at slow_cold, and rfout
+       falls to 0.347 V at slow_cold. Neither row has samples, so signoff
+       does not see this.
    * - R6
      - A DC-coupled 50-ohm port in parallel with Le moves IC1 by 9%.
      - Medium
@@ -144,7 +149,11 @@ Second review
      - The model is not built yet. Its cubic terms must be fitted from in-band
        IM3 of two-tone transistor runs with the real source and load, which
        the pending list's model row says. ``make twotone`` runs the whole
-       chain at fast_cold before layout.
-     - twotone at fast_cold in ``make records``: IIP3 -10.8 dBm from tones
-       of -30 dBm each and -8.7 dBm from -36 dBm (IM3 slope 3.66 between
-       them). The model rows are on the pending list.
+       chain at every corner before layout.
+     - twotone in ``make records``, tones of -48 and -42 dBm each: IIP3
+       -11.2 dBm (tt), -11.0 dBm (slow_hot), -9.1 dBm (slow_cold) and
+       -8.3 dBm (fast_cold), with IM3 slopes of 3.01 to 3.02 and IM3 at least
+       46 dB above the half-spacing bins. The earlier run at -36 and -30 dBm
+       read an IM3 slope of 3.66 at fast_cold, outside the weakly nonlinear
+       range, and its variable steps add IM3 of their own (the deck's comment
+       gives the figures). The model rows are on the pending list.
