@@ -101,7 +101,7 @@ is signoff's summary of the run, followed by the time that the run took. A run
 that misses a row still gives its line, because its figures are what we want
 to keep. Any other failure stops the target and leaves `doc/records.txt` as it
 was. Each group also has its own target, which prints its lines and writes no
-file. A whole `make records` takes about an hour, so start it in the
+file. A whole `make records` takes about 35 minutes, so start it in the
 background.
 
 | Target | Runs | What they show |
