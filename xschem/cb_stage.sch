@@ -54,14 +54,14 @@ C {lab_pin.sym} 1020 70 0 1 {name=n1 lab=vdd}
 C {lab_pin.sym} 980 100 0 0 {name=n2 lab=lim}
 C {lab_pin.sym} 1020 130 0 1 {name=n3 lab=c}
 C {lab_pin.sym} 1020 100 0 1 {name=n4 lab=vss}
-T {Tank limiter: conducts once c falls about 0.2 V
+T {Tank limiter: conducts once c falls about 0.25 V
 below the rail, which caps the swing into Q2.
 lim sits one diode above the rail (bias cell)} 1040 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CL model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CL model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 1 {name=n5 lab=lim}
 C {lab_pin.sym} 1300 130 0 1 {name=n6 lab=vss}
-T {0.3 pF: holds lim through
-the limiter's base current} 1330 80 0 0 0.25 0.25 {}
+T {40 fF: QM's own junctions hold
+most of lim's charge} 1330 80 0 0 0.25 0.25 {}
 C {capa.sym} 620 300 0 0 {name=CW6 value=2f lvs_ignore=open}
 C {lab_pin.sym} 620 270 0 1 {name=n7 lab=lim}
 C {lab_pin.sym} 620 330 0 1 {name=n8 lab=vss}

@@ -79,7 +79,8 @@ N 2420 -400 2500 -400 {lab=vss}
 C {lab_pin.sym} 2500 -400 0 1 {name=l24 lab=vss}
 T {1/0.5} 2340 -320 0 0 0.25 0.25 {}
 T {Power-down switches, 1/0.5. The gate pull-ups are 4/0.5 to clear
-the mirrors' few pF within tens of ns when hot} 2760 -530 0 0 0.3 0.3 {}
+the mirrors' few pF within tens of ns when hot. MS1 is 10/0.5 so that
+Q1 stops before the rail and lim fall, and Q2 (slow vb2) stops last} 2760 -530 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2840 -400 0 0 {name=MSP w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2860 -430 2860 -460 {lab=vdd}
 C {lab_pin.sym} 2860 -460 0 1 {name=l25 lab=vdd}
@@ -98,7 +99,7 @@ N 3300 -370 3300 -340 {lab=sgate}
 C {lab_pin.sym} 3300 -340 0 1 {name=l31 lab=sgate}
 N 3300 -400 3380 -400 {lab=vdd}
 C {lab_pin.sym} 3380 -400 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3720 -400 0 0 {name=MS1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3720 -400 0 0 {name=MS1 w=10u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3740 -430 3740 -460 {lab=vb1}
 C {lab_pin.sym} 3740 -460 0 1 {name=l33 lab=vb1}
 N 3700 -400 3670 -400 {lab=pd_buf}
@@ -231,22 +232,24 @@ about 70 ns at power-down. An abrupt
 turn-off rings L2 and Le2 and takes
 Q2's Vce past 1.6 V} 5020 -320 0 0 0.25 0.25 {}
 T {Tank limiter reference} 5000 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5080 0 0 0 {name=MLM w=14u l=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5080 0 0 0 {name=MLM w=7u l=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5100 -30 0 1 {name=n5 lab=vdd}
 C {lab_pin.sym} 5060 0 0 0 {name=n6 lab=pgate}
 C {lab_pin.sym} 5100 30 0 1 {name=n7 lab=lim}
 C {lab_pin.sym} 5100 0 0 1 {name=n8 lab=vdd}
-T {Half a mirror unit: 8 uA,
-lim ready 30 ns after pgate} 5020 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 5520 0 0 0 {name=QM[15:0] model=npn13G2 spiceprefix=X Nx=1}
+T {A quarter of a mirror unit,
+about 4 uA} 5020 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 5520 0 0 0 {name=QM[15:0] model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 5540 -30 0 1 {name=n9 lab=lim}
 C {lab_pin.sym} 5500 0 0 0 {name=n10 lab=lim}
 C {lab_pin.sym} 5540 30 0 1 {name=n11 lab=rail}
 C {lab_pin.sym} 5540 0 0 1 {name=n12 lab=vss}
-T {16 units one VBE above the rail at 0.5 uA
-each. The single-unit limiter in cb_stage
-then idles at 0.5 uA and takes 1 mA once c
-is 0.2 V below the rail} 5460 80 0 0 0.25 0.25 {}
+T {160 emitters at 25 nA each hold lim one VBE above the
+rail at that density. The single-emitter limiter in cb_stage
+then idles near 30 nA at every corner where vdd allows, so its
+IM3 stays under the chain's own, and it takes 1 mA once c is
+about 0.25 V below the rail. Low vdd and cold pull lim lower,
+where the limiter idles under 1 nA} 5460 80 0 0 0.25 0.25 {}
 T {Delta-VBE core: NF VT ln 8 across R_ptat} 120 270 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=MP1 w=28u l=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 370 220 340 {lab=vdd}
