@@ -92,6 +92,102 @@ twotone bench at fast_cold:
 3. As 1, with Q2's current raised 29% at the same RE drop (RE 50 ohm, R2
    82 ohm, L2 0.37 nH): 4.04 dB and IIP3 -10.4 dBm for 1.1 mW more. Not taken.
 
-The row stays open at 4.08 dB. What is left is Q1's own noise (1.0 of the
-noise factor at 85 C), L1's loss (0.15 to 0.20) and Le's (0.05 to 0.06), which
-the coil Q of 10 fixes, and about 0.25 from the gain stage and buffer.
+At that point the row stayed open at 4.08 dB. What was left was Q1's own
+noise (1.0 of the noise factor at 85 C), L1's loss (0.15 to 0.20) and Le's
+(0.05 to 0.06), which the coil Q of 10 fixes, and about 0.25 from the gain
+stage and buffer.
+
+The revision of the gain stage closed it. Q2's degeneration became a 1.8 nH
+coil (Le2) over a 12 ohm rsil, which took RE's 0.085 down to 0.012, and the
+smaller levers followed, each tried with the rf bench at the four corners and
+the fast and hot crossing:
+
+- R_ptat as 30% rppd and 70% rhigh, in place of 20% rsil and 80% rhigh
+  (3.92 to 3.87 dB at slow_hot, see the entry on S11 at slow_cold below)
+- Le from 3.3 to 4 nH (4.5 nH gave 0.045 dB)
+- Q2's base feed from 4.3 to 16 kohm and Q3's stopper from 20 to 11 ohm
+  (0.06 dB for the step from 8 to 16 kohm and the stopper together)
+- a smaller snubber capacitor across Le2 (0.1 instead of 0.2 pF)
+- R2 in rppd, about 123 ohm, which raised the gain stage's gain at the cold
+  corners
+
+The signoff run at the commit that closed the corners reads the figures in
+the README. Sweeps of L1 and the tap showed the slow_hot tank already centred
+between the band edges, so they stayed at 5.3 nH and 0.56.
+
+Biased Vce over 1.4 V with the -20 dBm tone
+-------------------------------------------
+
+The first chain read 1.58 V on Q2 at fast_cold with the tone, because Q2 and
+Q3 swing to cut-off, so their collectors reach the supply while their
+emitters fall. Trial runs of a shortened tran deck (the -30 and -20 dBm
+steps and a power-down with the tone present) on copies of the netlists at
+fast_cold gave these steps:
+
+1. Le2 alone: Q2 1.62 V biased and 1.74 V while pd was asserted.
+2. A tank limiter made with ideal offsets, conducting 0.3 V and 0.15 V from
+   the rail: Q2 1.44 V and 1.29 V. A catch device on Q1's collector alone,
+   with an ideal base 0.2 V and 0.3 V under the usual level: 1.29 V and
+   1.40 V. Only the downward swing of the tank matters, because Q2 cuts off
+   when the tank is low.
+3. The catch device (QL) with a real reference, one VBE above the rail: Q2
+   1.41 V, with R2 still in rsil. R2 in rsil was 1.79 times higher at
+   slow_hot than at fast_cold, so Q2 idled at 1.21 V Vce at fast_cold. R2 in
+   rppd idles Q2 at 1.09 V there and keeps slow_hot's headroom, which took Q2
+   to 1.31 V.
+
+Q3 takes its collector through 33 ohm with 2.4 pF, which takes it from
+1.35 to 1.28 V in the same trial.
+
+Tank limiter reference too slow
+-------------------------------
+
+The first limiter reference charged a 0.9 pF hold capacitor from 2 uA. It
+had not reached its level 250 ns after the supply ramp, when the tone
+started, so the limiter did nothing and Q2 read 1.68 V in the shortened tran
+deck at fast_cold. The reference was given more current and less
+capacitance.
+
+Tank limiter IM3
+----------------
+
+With the limiter referenced through 16 single-emitter units at 0.5 uA each,
+it idled at 0.5 uA, and its exponential took IIP3 at fast_cold to -16.7 dBm
+(twotone on a copy of the netlists, -48 and -42 dBm tones), against -2.0 dBm
+with the limiter removed. Its IM3 falls with its idle current, while the
+limiting at -20 dBm needs a low onset, so the two pull against each other.
+A divider that dropped the reference by a fixed 30 mV gave -6.4 dBm at
+fast_cold, but the limiter still idled at 0.6 uA at slow_hot (-12.3 dBm
+there). The reference now runs 160 emitters at 25 nA each, which holds the
+limiter's idle current near 30 nA at every corner where vdd allows, and
+near 1 nA at slow_cold, where low vdd pulls it lower. Q2 then reads 1.37 V
+at fast_cold in the shortened deck.
+
+Q2 over 1.6 V around power-down with the tone present
+-----------------------------------------------------
+
+Two sequencing faults read just over the locked 1.6 V in the shortened tran
+deck at fast_cold. A reference that discharged in power-down came back slower
+than Q1's bias after the release, so the tank swung unlimited for about
+40 ns (1.602 V). A capacitor to slow vb1's rise also slowed its fall, so Q1
+kept conducting after the rail and the limiter reference collapsed
+(1.630 V). At power-down Q1 must stop first and Q2 last. MS1 is now 10/0.5
+and vb2 is released through 51 kohm into 1.4 pF, which gives 1.581 V, the
+supply plus 6 mV.
+
+S11 at slow_cold with a larger Le
+---------------------------------
+
+Le at 4.5 to 8 nH lowered the noise figure by up to 0.07 dB but took S11 at
+slow_cold to -12.3 to -10.5 dB. 1/gm was 66 ohm there, because rhigh is
++25% at wcs and rises further when cold, and 80% of R_ptat was rhigh. With
+30% of R_ptat in rppd (+170 ppm/K, 10% spread) slow_cold reads -13.5 dB at
+4 nH, and slow_hot gains about 0.05 dB from the remaining rhigh.
+
+Q2's headroom at the fast and hot crossing
+------------------------------------------
+
+With R2 at 129 ohm, Q2's idle collector-base voltage was 0.049 V at the fast
+and hot crossing (ff, bcs, 85 C, 1.425 V), because bcs passives raise Q2's
+current while rppd hardly moves. R2 was cut to about 123 ohm (0.076 V there),
+for 0.01 dB of noise figure at slow_hot.
