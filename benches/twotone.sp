@@ -6,10 +6,11 @@ vdd vdd 0 pwl(0 0 10n {vdd})
 vpd pdrv 0 0
 rpd pdrv pd 1k
 
-* Two tones of -48 dBm each from 0.2 us, stepped to -42 dBm at 0.6 us.
+* Two tones of tone_dbm each from 0.2 us, stepped 6 dB up at 0.6 us.
 * 0.4 us holds whole periods of both tones, so the steps keep their phase.
-.param a_low = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (-48 / 10))}
-.param a_step = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (-42 / 10)) - a_low}
+.param tone_dbm = -48
+.param a_low = {2 * sqrt(2 * 50 * 1e-3 * 10 ** (tone_dbm / 10))}
+.param a_step = {2 * sqrt(2 * 50 * 1e-3 * 10 ** ((tone_dbm + 6) / 10)) - a_low}
 vf1 s1 0 sin(0 {a_low} 5.495e9 0.2u)
 vf1b s2 s1 sin(0 {a_step} 5.495e9 0.6u)
 vf2 s3 s2 sin(0 {a_low} 5.505e9 0.2u)
