@@ -3,12 +3,15 @@ Design review
 
 Huallo's plan was reviewed before any design work by reviewers who had no part
 in it and worked concrete cases through it by hand. A second review of the plan
-and the specification followed. Nothing in either review was simulated. The
+and the specification followed. Nothing in either review was simulated. A
+third review read the first chain's netlists and decks, repeated its
+clean-clone CI run and ran single benches on copies of its netlists. The
 tables keep each fault that held, its failing case, its severity, the fix, and
 the bench or run that covers it with the result measured here. All results are
 schematic figures, and each names its run: the whole ``signoff run
 signoff/huallo.toml``, or ``make records``, which writes
-``doc/records.txt``.
+``doc/records.txt``. The first two tables give the first chain's results, and
+the third those of the revised circuit.
 
 First review
 ------------
@@ -135,12 +138,11 @@ Second review
      - The 1.6 V row lets a biased device run above the 1.4 V minimum BVCEO
        with the -20 dBm tone.
      - High
-     - A row of our own holds the largest Vce while biased to 1.4 V. Open:
-       Q2 and Q3 cut off on the tone, so their collectors reach vdd while their
-       emitters sit low, and the headroom at slow_hot leaves no room for a
-       collector supply drop.
-     - vce_biased in the signoff run: 1.27 V (slow_hot) to 1.58 V
-       (fast_cold), on the pending list.
+     - A row of our own holds the largest Vce while biased to 1.4 V. In the
+       first chain Q2 and Q3 cut off on the tone, so their collectors reached
+       vdd while their emitters sat low. The revision closed it (C2).
+     - vce_biased in the first chain's signoff run: 1.27 V (slow_hot) to
+       1.58 V (fast_cold). For the revised circuit see C2.
    * - 5
      - The IIP3 terms add to -10 to -13 dBm at tt and less when cold, and a
        model fitted from a single-tone third harmonic at 16.5 GHz would miss
@@ -157,3 +159,146 @@ Second review
        read an IM3 slope of 3.66 at fast_cold, outside the weakly nonlinear
        range, and its variable steps add IM3 of their own (the deck's comment
        gives the figures). The model rows are on the pending list.
+
+Review of the first chain
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - C1
+     - nf at slow_hot read 4.08 dB at the band edges, which left nothing for
+       extraction.
+     - High
+     - Le2 (1.8 nH) in Q2's emitter over a 12 ohm rsil, R_ptat as 30% rppd
+       and 70% rhigh, Le at 4 nH, a 16 kohm feed for Q2, an 11 ohm stopper
+       for Q3 and R2 in rppd. The design failures note lists each step.
+     - rf in the signoff run: 3.13 dB (tt), 3.71 dB (slow_hot), 3.28 dB
+       (slow_cold) and 2.61 dB (fast_cold), against an aim of 3.80 dB at
+       slow_hot. ``make noise-split`` at slow_hot and 5.85 GHz: Q1 0.954 of
+       F - 1, L1 0.145, Q2 0.063, R2 0.046, Le 0.041, in all 1.351.
+   * - C2
+     - With the -20 dBm tone Q2 read 1.58 V and Q3 1.52 V while biased at
+       fast_cold, because both swing to cut-off.
+     - High
+     - A single-emitter limiter QL on Q1's collector that takes 1 mA once the
+       tank is 0.25 V below the rail, referenced by 160 emitters at its own
+       idle density in the bias cell. R2 in rppd lowers Q2's idle Vce at
+       fast_cold, and Q3 takes its collector through 33 ohm with 2.4 pF.
+     - vce_biased in the signoff run: 1.310 V (tt), 1.249 V (slow_hot),
+       1.332 V (slow_cold) and 1.380 V (fast_cold), all from Q2. tran at the
+       five crossings in ``make records``: 1.18 to 1.34 V.
+   * - C3
+     - Le2 rang against the emitter node when Q2 stopped conducting and took
+       Q2 to 1.75 V while pd was asserted with the tone present.
+     - High
+     - A 195 ohm and 0.1 pF snubber across Le2, vb2 released through
+       51 kohm into 1.4 pF, and a 10/0.5 pull-down on vb1 so that Q1 stops
+       before the rail and the limiter reference fall.
+     - vce in the signoff run: 1.515 V (tt), 1.443 V (slow_hot), 1.449 V
+       (slow_cold) and 1.587 V (fast_cold). The aim of 1.55 V can't be met at
+       fast_cold, because every device that is off in power-down has its
+       collector at the 1.575 V supply. The transient above the supply is
+       12 mV.
+   * - C4
+     - A resistor drop in Q2's supply big enough for fast_cold takes Q2's
+       collector below its base at slow_hot.
+     - High
+     - No supply drop for Q2. R2 in rppd, whose spread and TC are far below
+       rsil's, keeps Q2's collector drop nearly equal at both ends. Q3, an
+       emitter follower, takes a 33 ohm drop.
+     - tran in the signoff run, Q2's and Q3's idle collector-base voltage:
+       0.173 and 0.144 V (tt), 0.135 and 0.113 V (slow_hot), 0.132 and
+       0.106 V (slow_cold), 0.240 and 0.183 V (fast_cold). q2_headroom now
+       asks 0.05 V.
+   * - C5
+     - The tran bench read Q3 as vdd less rfout, which over-reads once Q3 has
+       its own collector feed, and never read the bias cell's devices.
+     - Medium
+     - The deck reads every npn13G2 at its own collector and emitter nets
+       (twelve groups, 145 instances), and tran.tcl prints each group's
+       largest biased Vce. ``tests/test_benches.py`` checks the deck against
+       the netlists and catches Q3 read at vdd.
+     - pytest in CI. The bias cell's largest biased Vce in the signoff run is
+       0.96 V (QR2, slow_hot).
+   * - C6
+     - With little DC degeneration left, Q2's current follows the mismatch
+       of a one-unit replica.
+     - Medium
+     - Q2 as 14 single-emitter units and its replica as two, at Q2's density.
+     - startup with 30 samples in ``make records``: Q2's idle collector-base
+       voltage 0.090 to 0.159 V at slow_hot (sigma 19 mV) and 0.089 to
+       0.155 V at slow_cold. Start-up at slow_cold 0.218 to 0.228 us.
+   * - C7
+     - The two-tone IIP3 was read at -36 and -30 dBm, where the IM3 slope was
+       3.66 at fast_cold, and at one corner only.
+     - Medium
+     - twotone at every corner at -48 and -42 dBm a tone, with fixed 2 ps
+       steps, and at fast_cold and slow_cold at other levels where the
+       limiter or the numerical floor needs them.
+     - ``make twotone``: see the table below.
+   * - C8
+     - rin_method stood on the pending list with no limit behind it.
+     - Low
+     - rin_ohm (NF VT / IC1 from the sense source) stays the row's figure,
+       because the specification defines 1/gm by the current. The gap to the
+       summed device gm is Q1's own emitter and base resistance. rin_method
+       has left the pending list.
+     - ``make rin``: 49.72 ohm against 50.39 ohm summed at tt (1.3%), and
+       51.35 against 52.70 ohm at slow_hot (2.6%). 300 samples at tt: 44.9
+       to 56.7 ohm, sigma 2.04 ohm (4.1%).
+
+Two-tone runs of C7, from ``make twotone`` (tones 10 MHz apart at 5.5 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tones (dBm each)
+     - IIP3 (dBm)
+     - IM3 slope
+     - IM3 over the floor (dB)
+   * - tt
+     - -48, -42
+     - -8.9
+     - 3.14
+     - 50
+   * - slow_hot
+     - -48, -42
+     - -9.4
+     - 3.02
+     - 51
+   * - fast_cold
+     - -48, -42
+     - -8.6
+     - 3.33
+     - 65
+   * - fast_cold
+     - -54, -48
+     - -7.6
+     - 3.08
+     - 56
+   * - slow_cold
+     - -48, -42
+     - -3.8
+     - 2.12
+     - 0.5
+   * - slow_cold
+     - -36, -30
+     - -8.0
+     - 4.19
+     - 20
+
+At fast_cold the limiter's exponential bends IM3 upward at -42 dBm, so the
+figure at -54 and -48 dBm is the intercept there. At slow_cold no pair of
+levels gives a slope within 3 ± 0.3: at -48 and -42 dBm IM3 lies at the
+numerical floor, which puts IIP3 above about -4 dBm, and at -30 dBm the
+limiter already conducts. This is a listed miss of C7 at slow_cold. The
+worst intercept over the corners is -9.4 dBm at slow_hot, against the
+specification's -14 dBm for the model.

@@ -9,30 +9,40 @@ the mixer (200 fF in parallel with 1 kohm).
 
 ```
           on chip                                                     mixer
- rfin o--||--+--------[Q1]-------+--tap--[Q2]------+--||--[Q3]---+--o rfout
-        5 pF |   CB, 32 units    |       CE, RE    |      EF     |
-             Le                  L1 (to rail)      R2 + L2       sink
-             |        ^ vb1                ^ vb2   (to vdd)  ^ vb3
-            vss       |                    |                 |
-                      +------ ptat_bias ---+-----------------+---- rail (Q1)
-                                   ^ pd
+ rfin o--||--+------[Q1]-------+--tap--[Q2]-------+--||--[Q3]----+--o rfout
+        5 pF |  CB, 32 units   |   CE, 14 units   |      EF      |
+             Le           QL --+ L1      |        R2 + L2        sink
+             |      (limiter)   (rail)   Le2      (to vdd)
+            vss                          |
+                 ^ vb1  ^ lim           vss   ^ vb2         ^ vb3
+                 +------+---- ptat_bias ------+-------------+---- rail
+                               ^ pd
 ```
 
-The three coils (Le 3.3 nH, L1 5.3 nH, L2 0.6 nH) are lumped models with a Q
-of 10 at 5.5 GHz, in the top level `spice/huallo.spice`, outside the blocks.
+The four coils (Le 4 nH, L1 5.3 nH, L2 0.6 nH and Le2 1.8 nH) are lumped
+models with a Q of 10 at 5.5 GHz, in the top level `spice/huallo.spice`,
+outside the blocks.
+
+A single-emitter device QL on Q1's collector limits the tank's downward swing,
+because Q2 cuts off when the tank is low. QL idles near 30 nA and takes about
+1 mA once the tank is 0.25 V below the rail, which the -20 dBm tone reaches.
+Q2 then never swings to cut-off, and every biased collector-emitter voltage
+stays under the 1.4 V minimum BVCEO. Its reference `lim` comes from 160
+emitters at that idle current density in the bias cell.
 
 ## Blocks
 
 | Block | Ports | Contents |
 |---|---|---|
-| `cb_stage` | rfin e c rail vb vss | 5 pF input DC block, Q1 as 32 single-emitter npn13G2, 3 pF base bypass and a 2 kohm base feed, 5 pF rail bypass |
-| `ce_stage` | in out lp vb vss | Capacitive tap (0.56) into Q2 (2 x Nx=7), RE 64 ohm rsil, R2 105 ohm rsil load to lp |
-| `ef_buffer` | in out vb vdd vss | Coupling capacitor, 2 kohm base feed, 20 ohm base stopper, Q3 (2 x Nx=6), 176 ohm sink |
-| `ptat_bias` | pd vb1 vb2 vb3 rail vdd vss | 4:32 delta-VBE core with R_ptat of 20% rsil and 80% rhigh, PMOS mirrors, a replica per stage, Q1's rail feed and clamp, start-up and power-down |
+| `cb_stage` | rfin e c rail vb lim vdd vss | 5 pF input DC block, Q1 as 32 single-emitter npn13G2, 3 pF base bypass and a 2 kohm base feed, 5 pF rail bypass, the tank limiter QL |
+| `ce_stage` | in out lp e vb vss | Capacitive tap (0.56) into Q2 (14 single-emitter units), a 16 kohm base feed, RE 12 ohm rsil to e, a 195 ohm and 0.1 pF snubber across Le2, R2 about 123 ohm rppd to lp |
+| `ef_buffer` | in out vb vdd vss | Coupling capacitor, 2 kohm base feed, 11 ohm base stopper, Q3 (2 x Nx=6) fed through 33 ohm with 2.4 pF, 176 ohm sink |
+| `ptat_bias` | pd vb1 vb2 vb3 rail lim vdd vss | 4:32 delta-VBE core with R_ptat of 30% rppd and 70% rhigh, PMOS mirrors, a replica per stage (Q2's of two units), the limiter reference, Q1's rail feed and clamp, start-up and power-down with vb2 released slowly |
 
-Compared with the architecture, `cb_stage` and `ce_stage` have no vdd port
-because nothing in them uses it, and `cb_stage` has no de-Q resistor across the
-tank, because it added noise that the corners could not afford.
+Compared with the architecture, `ce_stage` has no vdd port because nothing in
+it uses it, `cb_stage` has no de-Q resistor across the tank, because it added
+noise that the corners could not afford, and both `cb_stage` and `ptat_bias`
+have a `lim` port for the limiter's reference.
 
 | Pin | Description |
 |---|---|
@@ -45,34 +55,38 @@ tank, because it added noise that the corners could not afford.
 ## Results
 
 All figures below are schematic figures (estimated wire loads, no layout yet)
-from `signoff run signoff/huallo.toml` at the commit that added this table.
-The rin row is the worst of 30 mismatch samples at tt.
+from `signoff run signoff/huallo.toml` at commit 7d74a8c. The rin row is the
+range of 30 mismatch samples at tt.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Noise figure, worst in band (dB) | at most 4.0 | 3.37 | **4.08** | 3.49 | 2.68 |
-| S11, worst in band (dB) | at most -9 | -16.2 | -15.7 | -12.7 | -17.2 |
-| Gain into the mixer, lowest in band (dB) | at least 12 | 20.5 | 17.3 | 18.4 | 19.6 |
-| Input 1/gm, 30 samples (ohm) | 42.5 to 57.5 | 45.3 to 53.5 | | | |
-| Supply power (mW) | at most 14 | 11.9 | | | |
+| Noise figure, worst in band (dB) | at most 4.0 | 3.13 | 3.71 | 3.28 | 2.61 |
+| S11, worst in band (dB) | at most -9 | -17.8 | -17.0 | -13.5 | -22.7 |
+| Gain into the mixer, lowest in band (dB) | at least 12 | 19.9 | 18.4 | 18.4 | 18.7 |
+| Input 1/gm, 30 samples (ohm) | 42.5 to 57.5 | 46.4 to 54.6 | | | |
+| Supply power (mW) | at most 14 | 12.4 | | | |
 | Stability factor mu, smallest | above 1 | 1.13 | 1.10 | 1.13 | 1.17 |
-| Largest Vce, any state (V) | at most 1.6 | 1.505 | 1.429 | 1.430 | 1.596 |
-| Largest Vce while biased (V) | at most 1.4 | **1.474** | 1.267 | **1.403** | **1.581** |
-| Peaking, 10 to 30 GHz over in-band (dB) | at most 0 | -14.3 | -14.0 | -14.5 | -10.6 |
-| Buffer's own peaking (dB) | at most 0.5 | 0.003 | 0.019 | 0.004 | 0.001 |
-| Output ripple, no input (mV) | at most 1 | 0.034 | 0.042 | 0.044 | 0.026 |
-| Ripple decay after a kick | at most 0.5 | 0.011 | 0.015 | 0.016 | 0.007 |
-| Transient gain, -30 dBm tone (dB) | at least 12 | 22.9 | 19.5 | 20.7 | 23.6 |
+| Largest Vce, any state (V) | at most 1.6 | 1.515 | 1.443 | 1.449 | 1.587 |
+| Largest Vce while biased (V) | at most 1.4 | 1.310 | 1.249 | 1.332 | 1.380 |
+| Peaking, 10 to 30 GHz over in-band (dB) | at most 0 | -16.1 | -15.2 | -16.3 | -14.3 |
+| Buffer's own peaking (dB) | at most 0.5 | 0.009 | 0.036 | 0.011 | 0.001 |
+| Output ripple, no input (mV) | at most 1 | 0.029 | 0.038 | 0.030 | 0.021 |
+| Ripple decay after a kick | at most 0.5 | 0.009 | 0.012 | 0.008 | 0.006 |
+| Transient gain, -30 dBm tone (dB) | at least 12 | 20.9 | 19.7 | 19.6 | 20.5 |
 | Start-up (us) | at most 1 | 0.17 | 0.20 | 0.22 | 0.14 |
-| Supply current in power-down (uA) | at most 10 | 1.17 | 1.92 | 1.07 | 1.67 |
-| Q2 collector above base, idle (V) | at least 0 | 0.068 | 0.021 | 0.046 | 0.105 |
-| rfout DC level, idle (V) | at least 0.35 (0.42 at tt) | 0.441 | 0.443 | 0.374 | 0.445 |
+| Supply current in power-down (uA) | at most 10 | 2.26 | 3.16 | 2.35 | 2.74 |
+| Q2 collector above base, idle (V) | at least 0.05 | 0.173 | 0.135 | 0.132 | 0.240 |
+| Q3 collector above base, idle (V) | printed only | 0.144 | 0.113 | 0.106 | 0.183 |
+| rfout DC level, idle (V) | at least 0.35 (0.42 at tt) | 0.442 | 0.445 | 0.375 | 0.441 |
 | IIP3 on the model (dBm) | at least -14 | not built | | | |
 | Model gain against transistors (dB) | at most 0.5 | not built | | | |
 
-Figures in bold miss their limit and are on the pending list
-(`signoff/pending`), with the reason. Stretch rows at tt: the noise figure is
-3.37 dB against 3.0 dB (missed) and S11 -16.2 dB against -12 dB (met).
+Every row that is built is met. The largest Vce in any state is the supply
+plus a few millivolts, from devices that are off in power-down with the
+collector at vdd, so it can't fall to the 1.55 V that the plan aimed for at
+fast_cold (1.575 V supply). Stretch rows at tt: the noise figure is 3.13 dB
+against 3.0 dB (missed) and S11 -17.8 dB against -12 dB (met). The rows still
+open are on the pending list (`signoff/pending`), with the reason.
 
 ## Building and checking
 
@@ -101,17 +115,18 @@ is signoff's summary of the run, followed by the time that the run took. A run
 that misses a row still gives its line, because its figures are what we want
 to keep. Any other failure stops the target and leaves `doc/records.txt` as it
 was. Each group also has its own target, which prints its lines and writes no
-file. A whole `make records` takes about 35 minutes, so start it in the
-background.
+file, and `make records-file` rebuilds `doc/records.txt` from the lines
+already in `build/records`. A whole `make records` takes about an hour, so
+start it in the background.
 
 | Target | Runs | What they show |
 |---|---|---|
 | `make rin` | rin_gm at tt and slow_hot, rin and rin_dcblock at tt, rin with 300 samples at tt | Q1's 1/gm against its summed device gm, the DC block, and the spread |
 | `make noise-split` | noise_split_5p15, noise_split_5p5 and noise_split_5p85 at the four corners | Each instance's share of F - 1 |
 | `make startup` | startup with 30 samples at slow_hot and at slow_cold | Q2's idle collector-base voltage and the start-up time under mismatch |
-| `make twotone` | twotone at the four corners | IIP3 of the whole chain, with its IM3 slope |
+| `make twotone` | twotone at the four corners, and again at fast_cold and slow_cold with other levels | IIP3 of the whole chain, with its IM3 slope |
 | `make crossings` | rf, stab and rin at the five crossings | The shortest benches at the crossings |
-| `make crossings-tran` | tran at the five crossings | Not part of `make records` |
+| `make crossings-tran` | tran at the five crossings | The whole-circuit transient at the crossings |
 
 The run folders are `build/signoff/rec_BENCH.CORNER` (with `.SAMPLES` for a
 mismatch run), and the logs and lines are in `build/records/`.
@@ -136,7 +151,8 @@ example:
 | `xdut_xl1` | L1's loss |
 | `xdut_xle` | Le's loss |
 | `xdut_xce_xre`, `xdut_xce_xr2` | RE and R2 |
-| `xdut_xce_xq2a`, `xdut_xce_xq2b` | The two halves of Q2 |
+| `xdut_xce_xq2` | Q2, 14 units |
+| `xdut_xle2`, `xdut_xce_xrd` | Le2's loss and the snubber's resistor |
 | `rpad` | The pad model's 15 ohm |
 
 Shares above 0.002 are printed, along with their sum over every device
@@ -150,7 +166,12 @@ bench because signoff's summary line shows at most 30 figures.
 
 Two tones at 5.495 and 5.505 GHz start at 0.2 us at -48 dBm each and step to
 -42 dBm at 0.6 us. IM3 is read over 0.4 to 0.6 us and 0.62 to 0.82 us, two
-beats each. At -36 and -30 dBm the IM3 slope read 3.66 at fast_cold, so those
+beats each. The level comes from the deck's `tone_dbm` parameter, which the
+records configuration sets to -54 dBm at `fast_cold_low_tones` and -36 dBm at
+`slow_cold_high_tones` (the corners' process, supply and temperature are
+fast_cold's and slow_cold's). At fast_cold the tank limiter's exponential
+bends IM3 upward at -42 dBm, and at slow_cold IM3 sits at the numerical floor
+at -48 dBm. At -36 and -30 dBm the IM3 slope read 3.66 at fast_cold, so those
 levels were outside the weakly nonlinear range. The deck runs at fixed 2 ps
 steps with reltol 1e-6, because steps that follow the 10 MHz envelope make
 IM3 of their own (the deck's comment gives the figures). `im3_margin_db` is
@@ -182,6 +203,22 @@ ones.
 | slow_hbt_hot | ss | bcs | wcs | 1.425 | 85 |
 | fast_hbt_cold | ff | wcs | bcs | 1.425 | -20 |
 | fast_hbt_hot | ff | wcs | bcs | 1.425 | 85 |
+
+Every row of the specification and of our own holds at the crossings
+(`make records`, schematic):
+
+| Corner | nf (dB) | S11 (dB) | Gain (dB) | mu | Vce biased (V) | Vce any (V) | Q2 headroom (V) | rin (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot | 2.98 | -18.5 | 19.8 | 1.13 | 1.21 | 1.49 | 0.076 | 35.8 |
+| slow_hbt_cold | 2.71 | -17.0 | 19.2 | 1.17 | 1.27 | 1.47 | 0.081 | 45.8 |
+| slow_hbt_hot | 3.14 | -17.3 | 18.8 | 1.13 | 1.18 | 1.50 | 0.079 | 36.3 |
+| fast_hbt_cold | 3.18 | -14.6 | 19.1 | 1.13 | 1.34 | 1.43 | 0.132 | 65.3 |
+| fast_hbt_hot | 3.51 | -19.4 | 20.5 | 1.10 | 1.26 | 1.44 | 0.116 | 50.4 |
+
+1/gm leaves the ±15% window at three crossings, because rhigh's wide spread
+and negative TC move R_ptat there (bcs and heat lower it, wcs and cold raise
+it). The rin row holds at tt
+only, and S11 stays at -14.6 dB or better.
 
 ## Layout of the repository
 
