@@ -55,8 +55,9 @@ First review
      - tran at fast_cold in the signoff run: Q1's largest Vce is 1.43 V with
        the tone (aim 1.55 V). The largest of any device in any state is
        1.596 V (Q2 at vdd as pd is asserted during the tone). The fast and hot
-       crossing (ff, bcs, 85 C, 1.425 V) has had rf, stab and rin in ``make
-       records``, but not its tran run yet (``make crossings-tran``).
+       crossing (ff, bcs, 85 C, 1.425 V) has had rf, stab, rin and tran in
+       ``make records`` on the revised circuit (third table): tran there
+       reads 1.49 V in any state and 1.21 V while biased.
    * - R4
      - Summing 32 device gm probes fails on an extracted netlist, whose
        devices are renumbered.
