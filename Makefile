@@ -5,8 +5,13 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := cb_stage ce_stage ef_buffer ptat_bias
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+DRAWN := cb_stage ce_stage ptat_bias
+LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all netlist check test signoff records records-file rin noise-split startup twotone crossings crossings-tran clean FORCE
+.PHONY: all netlist gds check test signoff records records-file rin noise-split startup twotone crossings crossings-tran clean FORCE
 BENCHES := rf stab rin tran
 
 all: netlist
@@ -15,13 +20,17 @@ all: netlist
 	done
 	@cat build/signoff/huallo.sim.*/spec/table.md
 
-check: netlist test signoff
+check: netlist gds test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run signoff/huallo.toml
+CONFIGS := huallo cb_stage ce_stage ptat_bias
+
+signoff: netlist gds
+	@for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml || exit 1; \
+	done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 
@@ -89,7 +98,15 @@ build/records/%.line: FORCE
 
 FORCE:
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(LVS_NETLISTS)
+
+gds: $(LAYOUTS)
+
+# One run of the floor plan script draws all three blocks
+$(LAYOUTS) &: layout/huallo_core.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/huallo_core.py -rd out=build/gds
+	@for gds in $(LAYOUTS); do test -s $$gds || exit 1; done
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -98,6 +115,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist $*.sch >/dev/null
 	@test -s $@
+
+# The same without the estimated wire loads (lvs_ignore), for LVS and extraction
+build/lvs/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(HOME)/.xschem build/lvs
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o $(CURDIR)/build/lvs $*.sch >/dev/null
+	@test -s $@
+	@! grep -q '^C' $@
 
 clean:
 	rm -rf build
