@@ -11,7 +11,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlist gds layout-png check test signoff records records-file records-extracted rin noise-split startup twotone crossings crossings-tran clean FORCE
+.PHONY: all netlist gds wiring layout-png check test signoff records records-file records-extracted rin noise-split startup twotone crossings crossings-tran clean FORCE
 BENCHES := rf stab rin tran
 
 all: netlist
@@ -111,6 +111,14 @@ FORCE:
 netlist: $(NETLISTS) $(LVS_NETLISTS)
 
 gds: $(LAYOUTS)
+
+# Extracted capacitance of each net against the estimated wire loads
+wiring: netlist gds
+	signoff extract signoff/huallo.toml $(DRAWN) --to build/extracted
+	@for cell in $(DRAWN); do \
+	  echo "$$cell: net, estimated, extracted to vss, extracted in all (fF)"; \
+	  tclsh layout/wiring.tcl build/netlist/$$cell.spice build/extracted/$$cell.spice || exit 1; \
+	done
 
 layout-png: $(LAYOUTS)
 	klayout -zz -r layout/huallo_core.py -rd out=build/gds -rd picture=doc/layout.png
