@@ -89,17 +89,9 @@ class Block:
 
 # cb_stage
 
-def _stack(block, x, y, bottom, top, columns=1, rows=1):
-    """A via stack with no extra pads, for landings on wide metal."""
-    cell = block.pcell("via_stack", b_layer=bottom, t_layer=top,
-                       vn_columns=columns, vn_rows=rows,
-                       vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
-    centre = cell.dbbox().center()
-    block.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - centre.x, y - centre.y)))
-
-
 def _tie_ring(block, x1, y1, x2, y2, width=1.1, pitch=0.5):
     """A contacted ptap ring whose outer edge is (x1, y1, x2, y2)."""
+    # Next to an npn13G2 the deck asks for 0.2 um of pSD around the tie (npnG2.c).
     bands = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
              (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
     for bx1, by1, bx2, by2 in bands:
@@ -136,9 +128,10 @@ def draw_cb_stage():
     block.place("cmim", 0.6, 0.6, w="60u", l="60u")
     block.place("cmim", ax - 22.5, ay - 64.6, w="45u", l="45u")
 
-    # Q1: 4 x 8 units on a 5.8 um pitch
-    # Rows are mirrored in pairs, so the units share their substrate rings,
-    # the middle rows share one base plate and each outer pair shares its collector links.
+    # Q1, 4 x 8 units
+    # The units overlap so that neighbours share one substrate ring. Every second row is
+    # mirrored, so the middle rows face each other with their bases and each outer pair
+    # faces with its collectors.
     for y, mirror in rows:
         for x in columns:
             block.place("npn13G2", x, y, 0, mirror, Nx=1)
@@ -155,6 +148,7 @@ def draw_cb_stage():
             block.via(x, y, "Metal1", "Metal2")
 
     # base feed from the centre line down to CB
+    # The kit insets the top plate of a large cmim by 0.45 um, so the strap reaches 0.9 um into it.
     for side in (-1, 1):
         block.box("Metal2", ax + side * 22.0, ay - 0.5, ax + side * 26.5, ay + 0.5)
         block.box("Metal2", ax + side * 25.5, ay + 0.5, ax + side * 26.5, ay - 16.5)
@@ -164,21 +158,21 @@ def draw_cb_stage():
 
     # emitters: M3 row bars joined by an M4 spine at the array centre
     for y, mirror in rows:
-        block.box("Metal3", columns[0] - 1.0, y - 0.7, columns[-1] + 1.0, y + 0.7)
+        block.box("Metal3", columns[0] - 0.45, y - 0.45, columns[-1] + 0.45, y + 0.45)
         for x in columns:
-            block.via(x, y, "Metal2", "Metal3", 3, 3)
-        block.via(ax, y, "Metal3", "Metal4", 3, 3)
-    block.box("Metal4", ax - 1.0, rows[0][0] - 0.7, ax + 1.0, rows[-1][0] + 0.7)
+            block.via(x, y, "Metal2", "Metal3", 2, 2)
+        block.via(ax, y, "Metal3", "Metal4", 2, 2)
+    block.box("Metal4", ax - 0.82, rows[0][0] - 0.45, ax + 0.82, rows[-1][0] + 0.45)
 
-    # emitter feed from the DC block on TopMetal1
+    # emitter feed from the DC block top plate
     block.via(ax, ay, "Metal4", "TopMetal1")
     block.box("TopMetal1", 57.0, ay - 0.82, ax + 0.82, ay + 0.82)
 
-    # collectors: one link per column pair, M5 bars, TopMetal2 spine at the centre
+    # collectors: links, M5 bars, TopMetal2 spine and exit
     for pair in (-1, 1):
         y = ay + pair * 6.21
         for x in columns:
-            block.box("Metal1", x - 0.25, y - 2.32, x + 0.25, y + 2.32)
+            block.box("Metal1", x - 0.15, y - 2.32, x + 0.15, y + 2.32)
             block.via(x, y, "Metal1", "Metal5")
         block.box("Metal5", columns[0] - 0.4, y - 0.4, columns[-1] + 0.4, y + 0.4)
         block.via(ax, y, "Metal5", "TopMetal2")
@@ -190,7 +184,7 @@ def draw_cb_stage():
         block.via(ax + offset, ay - 13.12, "Metal1", "Metal5")
         block.box("Metal5", ax + offset - 0.5, ay - 13.33, ax + offset + 0.5, ay - 19.5)
 
-    # QL limiter next to the collector exit
+    # QL under the collector exit
     qx, qy = 121.0, ay
     block.place("npn13G2", qx, qy, Nx=1)
     _tie_ring(block, qx - 4.15, qy - 4.13, qx + 4.15, qy + 4.58)
@@ -211,13 +205,13 @@ def draw_cb_stage():
     block.via(qx - 1.9, 72.5, "Metal2", "TopMetal1")
     block.box("TopMetal1", qx - 2.72, 71.68, 121.6, 73.32)
 
-    # QL ring and CL to vss, and on to CB
+    # QL ring and CL to the CB bottom plate
     block.via(qx + 1.5, qy - 3.58, "Metal1", "Metal5")
     block.box("Metal5", qx + 1.0, qy - 3.79, qx + 2.0, 75.0)
     block.box("Metal5", 110.0, 62.0, 127.1, 64.0)
     block.box("Metal5", 121.0, 64.0, 127.1, 69.5)
 
-    # base feed resistor RB below the right base leg
+    # RB on the right base leg
     block.place("rppd", 112.75, 68.0, w="0.5u", l="3.5u", b=0)
     block.box("Metal2", 112.5, ay - 15.5, 113.5, 71.58)
     block.via(113.0, 71.78, "Metal1", "Metal2")
