@@ -104,8 +104,141 @@ def draw_cb_stage():
 
 # ce_stage
 
+CE_PITCH = 5.8
+CE_ROW = 2.88
+CE_COLUMNS = [(index - 3) * CE_PITCH for index in range(7)]
+
+
+def _ce_cuts(block, layer, x, y, columns, rows, size=0.19, space=0.22):
+    pitch = size + space
+    for column in range(columns):
+        for row in range(rows):
+            cx = x + (column - (columns - 1) / 2) * pitch
+            cy = y + (row - (rows - 1) / 2) * pitch
+            block.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def _ce_stack(block, x, y, top, columns, rows, width, height, bottom="Metal1"):
+    """Vias from bottom to top at (x, y), with a pad of width x height on every metal between."""
+    cuts = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+    first, last = METALS.index(bottom), METALS.index(top)
+    for metal in METALS[first:last]:
+        _ce_cuts(block, cuts[metal], x, y, columns, rows)
+    for metal in METALS[first + 1:last]:
+        block.box(metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
 def draw_ce_stage():
     block = Block("ce_stage")
+    left, right, bottom, top = -34.0, 22.5, -18.0, 11.0
+
+    # Q2 array, two rows of seven with the bases facing each other
+    for row_y, mirror in ((CE_ROW, False), (-CE_ROW, True)):
+        side = -1 if mirror else 1
+        for x in CE_COLUMNS:
+            block.place("npn13G2", x, row_y, 0, mirror, Nx=1)
+            _ce_cuts(block, "Via1", x, side * 1.74, 4, 1)
+            _ce_cuts(block, "Via2", x, side * 2.875, 4, 3)
+            _ce_cuts(block, "Via1", x, side * 4.01, 4, 1)
+            _ce_cuts(block, "Via2", x, side * 4.5, 4, 1)
+            _ce_cuts(block, "Via2", x, side * 4.91, 4, 1)
+
+        # emitter strap over the row
+        emitter_low, emitter_high = sorted((side * 2.095, side * 3.65))
+        block.box("Metal3", CE_COLUMNS[0] - 0.925, emitter_low, CE_COLUMNS[-1] + 0.925, emitter_high)
+
+        # collector strap along the outer edge, out to the right
+        collector_low, collector_high = sorted((side * 3.89, side * 5.4))
+        for metal in ("Metal2", "Metal3"):
+            block.box(metal, CE_COLUMNS[0] - 0.925, collector_low, right, collector_high)
+
+    # substrate ties on the outer ring
+    block.place("ptap1", -20.55, 5.96, w="41.1u", l="0.5u")
+    block.place("ptap1", -20.55, -6.46, w="41.1u", l="0.5u")
+    block.place("ptap1", -20.55, -5.9, w="0.5u", l="11.8u")
+    block.place("ptap1", 20.05, -5.9, w="0.5u", l="11.8u")
+    for y in (5.96, -6.46):
+        block.box("Metal1", -20.55, y, 20.55, y + 0.5)
+    for x in (-20.55, 20.05):
+        block.box("Metal1", x, -6.46, x + 0.5, 6.46)
+
+    # base plate between the rows, fed at its centre from the coupling cap
+    block.box("Metal2", CE_COLUMNS[0] - 0.975, -1.855, CE_COLUMNS[-1] + 0.975, 1.855)
+    _ce_stack(block, 0, 0, "Metal5", 3, 3, 1.4, 1.4, bottom="Metal2")
+    block.box("Metal5", -23.8, -0.8, 0.7, 0.8)
+
+    # emitter bars at the array's centre, joined above RE
+    for x in (-2.9, 2.9):
+        block.box("Metal4", x - 0.75, -9.2, x + 0.75, 3.65)
+        for y in (2.875, -2.875):
+            _ce_cuts(block, "Via3", x, y, 3, 3)
+    block.box("Metal4", -3.65, -9.2, 3.65, -7.8)
+
+    # RE below the array
+    block.place("rsil", -1.0, -10.9, w="2u", l="2.2u", b=0)
+    _ce_stack(block, 0, -8.5, "Metal4", 4, 1, 1.8, 0.5)
+    _ce_stack(block, 0, -11.1, "Metal3", 4, 1, 1.8, 0.5)
+
+    # e down to its pin and along to the snubber
+    block.box("Metal3", -0.75, bottom, 0.75, -10.85)
+    block.box("Metal3", -0.75, -17.4, 22.4, -15.8)
+
+    # RD along the bottom edge, e at the right end and snub at the left
+    block.place("rsil", 21.9, -17.6, 90, w="2u", l="55u", b=0)
+    _ce_stack(block, 22.1, -16.6, "Metal3", 1, 4, 0.42, 1.6)
+    _ce_stack(block, -33.3, -16.6, "Metal5", 1, 4, 0.42, 1.6)
+
+    # collector bar and R2 to lp
+    for metal in ("Metal2", "Metal3"):
+        block.box(metal, 21.0, -5.4, right, 5.4)
+    _ce_cuts(block, "Via2", 21.75, 0, 3, 23)
+    block.place("rppd", 17.0, 7.6, w="4.8u", l="2u", b=0)
+    for y in (7.32, 9.88):
+        _ce_cuts(block, "Via1", 19.4, y, 10, 1)
+        _ce_cuts(block, "Via2", 19.4, y, 10, 1)
+        block.box("Metal2", 17.02, y - 0.15, 21.78, y + 0.15)
+    block.box("Metal3", 17.02, 5.4, 21.78, 7.47)
+
+    # CS at the input edge, its bottom plate is the base node
+    block.place("cmim", -33.4, -4.5, w="9u", l="9u")
+    block.box("TopMetal1", left, -1.5, -31.3, 1.5)
+    block.box("Metal5", left, 5.1, -30.0, 10.9)
+
+    # CP above CS, its top plate dropped onto the base tab
+    block.place("cmim", -28.4, 6.0, w="3u", l="3u")
+    block.box("TopMetal1", -33.7, 6.24, -28.16, 8.76)
+    for x in (-33.07, -32.23, -31.39):
+        _ce_cuts(block, "TopVia1", x, 7.5, 1, 2, 0.42, 0.42)
+
+    # RB along the top edge, vb end toward the bias cell
+    block.place("rppd", -0.9, 10.2, 90, w="0.5u", l="32u", b=0)
+    _ce_stack(block, -33.18, 10.45, "Metal5", 1, 1, 0.42, 0.42)
+    _ce_stack(block, -0.62, 10.45, "Metal3", 1, 1, 0.42, 0.42)
+
+    # CD below CS, its top plate runs down to RD
+    block.place("cmim", -33.4, -14.4, w="8u", l="8u")
+    block.box("TopMetal1", -33.18, bottom, -30.9, -14.0)
+    block.box("Metal5", left, bottom, -31.0, -15.3)
+    for x in (-32.55, -31.71):
+        _ce_cuts(block, "TopVia1", x, -16.67, 1, 2, 0.42, 0.42)
+
+    # vss bus beside the caps, tied to the array ring
+    block.place("ptap1", -22.6, -15.0, w="1u", l="24.6u")
+    block.box("Metal1", -22.6, -15.0, -21.6, 9.6)
+    for y in (-2.5, 2.5):
+        block.box("Metal1", -22.6, y - 0.5, -20.05, y + 0.5)
+    block.box("Metal5", -24.8, 6.0, -21.6, 9.0)
+    block.box("Metal5", -24.8, -12.0, -21.6, -9.0)
+    for y in (7.5, -10.5):
+        _ce_stack(block, -22.1, y, "Metal5", 2, 2, 1.0, 1.0)
+
+    # ports
+    block.pin("in", "TopMetal1", left, -1.5, -31.3, 1.5)
+    block.pin("out", "Metal3", 21.0, -1.0, right, 1.0)
+    block.pin("lp", "Metal3", 17.02, 9.73, 21.78, top)
+    block.pin("e", "Metal3", -0.75, bottom, 0.75, bottom + 1.2)
+    block.pin("vb", "Metal3", -1.12, 10.0, -0.12, top)
+    block.pin("vss", "Metal5", left, -12.0, left + 1.0, -9.0)
     return block
 
 
