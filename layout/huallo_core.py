@@ -105,7 +105,7 @@ def draw_cb_stage():
 # ce_stage
 
 CE_PITCH = 5.8
-CE_ROW = 2.88
+CE_ROW = 3.33
 CE_COLUMNS = [(index - 3) * CE_PITCH for index in range(7)]
 
 
@@ -131,47 +131,55 @@ def _ce_stack(block, x, y, top, columns, rows, width, height, bottom="Metal1"):
 def draw_ce_stage():
     block = Block("ce_stage")
     left, right, bottom, top = -34.0, 22.5, -18.0, 11.0
+    first, last = CE_COLUMNS[0], CE_COLUMNS[-1]
 
-    # Q2 array, two rows of seven with the bases facing each other
-    for row_y, mirror in ((CE_ROW, False), (-CE_ROW, True)):
-        side = -1 if mirror else 1
+    # Q2 array, two mirrored rows of seven
+    # Neighbouring units share their substrate ring, which sets the 5.8 um pitch.
+    for side in (1, -1):
+        def span(layer, x1, d1, x2, d2):
+            block.box(layer, x1, side * d1, x2, side * d2)
+
         for x in CE_COLUMNS:
-            block.place("npn13G2", x, row_y, 0, mirror, Nx=1)
-            _ce_cuts(block, "Via1", x, side * 1.74, 4, 1)
-            _ce_cuts(block, "Via2", x, side * 2.875, 4, 3)
-            _ce_cuts(block, "Via1", x, side * 4.01, 4, 1)
-            _ce_cuts(block, "Via2", x, side * 4.5, 4, 1)
-            _ce_cuts(block, "Via2", x, side * 4.91, 4, 1)
+            block.place("npn13G2", x, side * CE_ROW, 0, side > 0, Nx=1)
+            _ce_cuts(block, "Via2", x, side * 3.34, 4, 3)
+            _ce_cuts(block, "Via3", x, side * 3.34, 4, 3)
 
-        # emitter strap over the row
-        emitter_low, emitter_high = sorted((side * 2.095, side * 3.65))
-        block.box("Metal3", CE_COLUMNS[0] - 0.925, emitter_low, CE_COLUMNS[-1] + 0.925, emitter_high)
+            # Collector and base go up only after a Metal1 run away from the emitter pad,
+            # to keep the upper straps clear of the emitter.
+            span("Metal1", x - 0.925, 0.9, x + 0.925, 2.32)
+            for d in (1.1, 1.51):
+                _ce_cuts(block, "Via1", x, side * d, 4, 1)
+            span("Metal1", x - 0.975, 4.35, x + 0.975, 5.5)
+            _ce_cuts(block, "Via1", x, side * 5.2, 4, 1)
 
-        # collector strap along the outer edge, out to the right
-        collector_low, collector_high = sorted((side * 3.89, side * 5.4))
-        for metal in ("Metal2", "Metal3"):
-            block.box(metal, CE_COLUMNS[0] - 0.925, collector_low, right, collector_high)
+        # emitter and base straps
+        span("Metal3", first - 0.925, 2.45, last + 0.925, 4.6)
+        span("Metal4", first - 0.925, 2.45, last + 0.925, 4.6)
+        span("Metal2", first - 0.975, 4.85, last + 0.975, 5.5)
+        _ce_stack(block, 0, side * 5.175, "Metal5", 3, 1, 1.4, 0.65, bottom="Metal2")
+
+        # base arm from CS
+        span("Metal5", -24.5, 4.85, 0.7, 5.5)
+
+    # collector plate between the rows
+    block.box("Metal2", first - 0.925, -1.7, last + 0.925, 1.7)
+    _ce_stack(block, 0, 0, "Metal5", 3, 3, 1.4, 1.4, bottom="Metal2")
+    block.box("Metal5", -0.7, -0.8, right, 0.8)
 
     # substrate ties on the outer ring
     block.place("ptap1", -20.55, 5.96, w="41.1u", l="0.5u")
     block.place("ptap1", -20.55, -6.46, w="41.1u", l="0.5u")
     block.place("ptap1", -20.55, -5.9, w="0.5u", l="11.8u")
     block.place("ptap1", 20.05, -5.9, w="0.5u", l="11.8u")
-    for y in (5.96, -6.46):
-        block.box("Metal1", -20.55, y, 20.55, y + 0.5)
     for x in (-20.55, 20.05):
         block.box("Metal1", x, -6.46, x + 0.5, 6.46)
 
-    # base plate between the rows, fed at its centre from the coupling cap
-    block.box("Metal2", CE_COLUMNS[0] - 0.975, -1.855, CE_COLUMNS[-1] + 0.975, 1.855)
-    _ce_stack(block, 0, 0, "Metal5", 3, 3, 1.4, 1.4, bottom="Metal2")
-    block.box("Metal5", -23.8, -0.8, 0.7, 0.8)
-
-    # emitter bars at the array's centre, joined above RE
+    # emitter bars, joined above RE
+    # They are widened between the rows so that the upper row sees almost no extra drop.
     for x in (-2.9, 2.9):
-        block.box("Metal4", x - 0.75, -9.2, x + 0.75, 3.65)
-        for y in (2.875, -2.875):
-            _ce_cuts(block, "Via3", x, y, 3, 3)
+        for metal in ("Metal3", "Metal4"):
+            block.box(metal, x - 1.25, -2.45, x + 1.25, 2.45)
+        block.box("Metal4", x - 0.75, -9.2, x + 0.75, -2.45)
     block.box("Metal4", -3.65, -9.2, 3.65, -7.8)
 
     # RE below the array
@@ -179,62 +187,62 @@ def draw_ce_stage():
     _ce_stack(block, 0, -8.5, "Metal4", 4, 1, 1.8, 0.5)
     _ce_stack(block, 0, -11.1, "Metal3", 4, 1, 1.8, 0.5)
 
-    # e down to its pin and along to the snubber
+    # e to its pin and to RD
     block.box("Metal3", -0.75, bottom, 0.75, -10.85)
     block.box("Metal3", -0.75, -17.4, 22.4, -15.8)
 
-    # RD along the bottom edge, e at the right end and snub at the left
+    # RD along the bottom edge
     block.place("rsil", 21.9, -17.6, 90, w="2u", l="55u", b=0)
     _ce_stack(block, 22.1, -16.6, "Metal3", 1, 4, 0.42, 1.6)
     _ce_stack(block, -33.3, -16.6, "Metal5", 1, 4, 0.42, 1.6)
 
-    # collector bar and R2 to lp
-    for metal in ("Metal2", "Metal3"):
-        block.box(metal, 21.0, -5.4, right, 5.4)
-    _ce_cuts(block, "Via2", 21.75, 0, 3, 23)
+    # R2 above the end of the array
     block.place("rppd", 17.0, 7.6, w="4.8u", l="2u", b=0)
-    for y in (7.32, 9.88):
-        _ce_cuts(block, "Via1", 19.4, y, 10, 1)
-        _ce_cuts(block, "Via2", 19.4, y, 10, 1)
-        block.box("Metal2", 17.02, y - 0.15, 21.78, y + 0.15)
-    block.box("Metal3", 17.02, 5.4, 21.78, 7.47)
+    _ce_stack(block, 19.4, 7.32, "Metal5", 10, 1, 4.76, 0.3)
+    block.box("Metal5", 17.02, 7.17, right, 7.47)
+    block.box("Metal5", 21.0, -0.8, right, 7.47)
+    _ce_cuts(block, "Via1", 19.4, 9.88, 10, 1)
+    _ce_cuts(block, "Via2", 19.4, 9.88, 10, 1)
+    block.box("Metal2", 17.02, 9.73, 21.78, 10.03)
 
-    # CS at the input edge, its bottom plate is the base node
+    # CS at the input edge
     block.place("cmim", -33.4, -4.5, w="9u", l="9u")
     block.box("TopMetal1", left, -1.5, -31.3, 1.5)
     block.box("Metal5", left, 5.1, -30.0, 10.9)
 
-    # CP above CS, its top plate dropped onto the base tab
-    block.place("cmim", -28.4, 6.0, w="3u", l="3u")
-    block.box("TopMetal1", -33.7, 6.24, -28.16, 8.76)
+    # CP above CS
+    # Its top plate drops to the base tab outside both MIM areas, because a TopVia1
+    # over a MIM would short the plates.
+    block.place("cmim", -28.4, 6.2, w="3u", l="3u")
+    block.box("TopMetal1", -33.7, 6.44, -28.16, 8.96)
     for x in (-33.07, -32.23, -31.39):
-        _ce_cuts(block, "TopVia1", x, 7.5, 1, 2, 0.42, 0.42)
+        _ce_cuts(block, "TopVia1", x, 7.7, 1, 2, 0.42, 0.42)
 
-    # RB along the top edge, vb end toward the bias cell
+    # RB along the top edge
     block.place("rppd", -0.9, 10.2, 90, w="0.5u", l="32u", b=0)
     _ce_stack(block, -33.18, 10.45, "Metal5", 1, 1, 0.42, 0.42)
     _ce_stack(block, -0.62, 10.45, "Metal3", 1, 1, 0.42, 0.42)
 
-    # CD below CS, its top plate runs down to RD
+    # CD below CS
     block.place("cmim", -33.4, -14.4, w="8u", l="8u")
     block.box("TopMetal1", -33.18, bottom, -30.9, -14.0)
     block.box("Metal5", left, bottom, -31.0, -15.3)
     for x in (-32.55, -31.71):
         _ce_cuts(block, "TopVia1", x, -16.67, 1, 2, 0.42, 0.42)
 
-    # vss bus beside the caps, tied to the array ring
+    # vss bus beside the caps
     block.place("ptap1", -22.6, -15.0, w="1u", l="24.6u")
     block.box("Metal1", -22.6, -15.0, -21.6, 9.6)
     for y in (-2.5, 2.5):
         block.box("Metal1", -22.6, y - 0.5, -20.05, y + 0.5)
-    block.box("Metal5", -24.8, 6.0, -21.6, 9.0)
+    block.box("Metal5", -24.8, 6.2, -21.6, 9.2)
     block.box("Metal5", -24.8, -12.0, -21.6, -9.0)
-    for y in (7.5, -10.5):
+    for y in (7.7, -10.5):
         _ce_stack(block, -22.1, y, "Metal5", 2, 2, 1.0, 1.0)
 
     # ports
     block.pin("in", "TopMetal1", left, -1.5, -31.3, 1.5)
-    block.pin("out", "Metal3", 21.0, -1.0, right, 1.0)
+    block.pin("out", "Metal5", 21.0, -0.8, right, 0.8)
     block.pin("lp", "Metal3", 17.02, 9.73, 21.78, top)
     block.pin("e", "Metal3", -0.75, bottom, 0.75, bottom + 1.2)
     block.pin("vb", "Metal3", -1.12, 10.0, -0.12, top)
