@@ -119,17 +119,465 @@ def draw_ce_stage():
 
 # ptat_bias
 
+CUT_METALS = {"Cont": (None, "Metal1"), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
+              "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}
+NPN_PITCH_X = 5.8
+NPN_PITCH_Y = 6.21
+
+
+def _raw(block, layer, x1, y1, x2, y2):
+    block.top.shapes(block.layout.layer(*layer)).insert(
+        pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def _cut(block, via, x, y, pads=(True, True)):
+    half = 0.08 if via == "Cont" else 0.095
+    block.box(via, x - half, y - half, x + half, y + half)
+    for metal, wanted in zip(CUT_METALS[via], pads):
+        if metal and wanted:
+            block.box(metal, x - half - 0.05, y - half - 0.05, x + half + 0.05, y + half + 0.05)
+
+
+def _stack(block, x, y, bottom, top):
+    """Vias from one metal up to another, with minimum-area pads between."""
+    vias = ["Via1", "Via2", "Via3", "Via4"]
+    first, last = METALS.index(bottom), METALS.index(top)
+    for level in range(first, last):
+        _cut(block, vias[level], x, y)
+    for metal in METALS[first:last + 1]:
+        block.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def _line(block, layer, x1, y1, x2, y2, width):
+    """A straight wire of the given width between two points on one axis."""
+    half = width / 2
+    if y1 == y2:
+        block.box(layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+    else:
+        block.box(layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+
+
+def _tap_ring(block, kind, x1, y1, x2, y2, gap=0.4):
+    """A contacted ptap or ntap ring of 0.8 um Activ around the box, gap um outside it."""
+    outer = (x1 - gap - 0.8, y1 - gap - 0.8, x2 + gap + 0.8, y2 + gap + 0.8)
+    inner = (x1 - gap, y1 - gap, x2 + gap, y2 + gap)
+    sides = [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+             (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
+    for index, (a, b, c, d) in enumerate(sides):
+        block.box("Activ", a, b, c, d)
+        middle_x, middle_y = (a + c) / 2, (b + d) / 2
+        if index < 2:
+            _line(block, "Metal1", a + 0.2, middle_y, c - 0.2, middle_y, 0.5)
+            count = int((c - a - 0.6) / 0.5)
+            for k in range(count):
+                block.box("Cont", a + 0.3 + 0.5 * k + 0.17, middle_y - 0.08, a + 0.3 + 0.5 * k + 0.33, middle_y + 0.08)
+        else:
+            _line(block, "Metal1", middle_x, b - 0.5, middle_x, d + 0.5, 0.5)
+            count = int((d - b - 0.6) / 0.5)
+            for k in range(count):
+                block.box("Cont", middle_x - 0.08, b + 0.3 + 0.5 * k + 0.17, middle_x + 0.08, b + 0.3 + 0.5 * k + 0.33)
+    implant, margin = ("pSD", 0.2) if kind == "ptap" else ("NWell", 0.3)
+    for a, b, c, d in sides:
+        block.box(implant, max(a - margin, outer[0] - margin), max(b - margin, outer[1] - margin),
+                  min(c + margin, outer[2] + margin), min(d + margin, outer[3] + margin))
+    return outer
+
+
+def _bus_levels(spans):
+    """Packs bus spans {net: (x1, x2)} into levels so that spans on one level keep 2 um apart."""
+    levels = []
+    placed = {}
+    for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, level in enumerate(levels):
+            if all(x1 > b + 2 or x2 < a - 2 for a, b in level):
+                level.append((x1, x2))
+                placed[net] = index
+                break
+        else:
+            levels.append([(x1, x2)])
+            placed[net] = len(levels) - 1
+    return placed, len(levels)
+
+
+def _npn_array(block, x0, y0, rows, bus_side="top"):
+    """Single-emitter npn13G2 units on a shared-ring grid, rows bottom up, each unit (c, b, e).
+
+    Every column carries Metal3 tracks for the nets of its units, and the tracks end on Metal4 buses
+    above or below the array.  Returns {net: (y, x1, x2)} of the buses and the units' outline.
+    """
+    columns = len(rows[0])
+    slots = {"c": (-1.8, 1.8), "b": (-1.2, 1.2), "e": (-0.45, 0.45)}
+    offsets = {"c": 1.13, "b": -1.15, "e": 0.0}
+    tracks = {}
+    for i in range(columns):
+        xc = x0 + NPN_PITCH_X * i
+        used = {"c": [], "b": [], "e": []}
+        for j, row in enumerate(rows):
+            yc = y0 + NPN_PITCH_Y * j
+            block.place("npn13G2", xc, yc, Nx=1)
+            nets = dict(zip("cbe", row[i]))
+            for terminal in "cbe":
+                net = nets[terminal]
+                if net not in used[terminal]:
+                    used[terminal].append(net)
+                x = xc + slots[terminal][used[terminal].index(net)]
+                y = yc + offsets[terminal]
+                _cut(block, "Via2", x, y, pads=(False, True))
+                low, high = tracks.get((x, net), (y, y))
+                tracks[(x, net)] = (min(low, y), max(high, y))
+
+            # collector and base onto Metal2
+            _cut(block, "Via1", xc, yc + 1.13, pads=(False, False))
+            _cut(block, "Via1", xc, yc - 1.15, pads=(False, False))
+            block.box("Metal2", xc - 2.0, yc + 1.01, xc + 2.0, yc + 1.25)
+            left = xc - 1.45
+            right = xc + 1.45
+            if i + 1 < columns and row[i + 1][1] == row[i][1]:
+                right = xc + NPN_PITCH_X - 1.45
+            block.box("Metal2", left, yc - 1.26, right, yc - 1.04)
+
+    # buses on Metal4
+    spans = {}
+    for (x, net) in tracks:
+        a, b = spans.get(net, (x, x))
+        spans[net] = (min(a, x), max(b, x))
+    placed, count = _bus_levels(spans)
+    top_edge = y0 + NPN_PITCH_Y * (len(rows) - 1) + 3.78
+    bottom_edge = y0 - 3.33
+    buses = {}
+    for net, level in placed.items():
+        if bus_side == "top":
+            y = top_edge + 1.6 + 1.2 * level
+        else:
+            y = bottom_edge - 1.6 - 1.2 * level
+        x1, x2 = spans[net]
+        _line(block, "Metal4", x1 - 0.3, y, x2 + 0.3, y, 0.6)
+        buses[net] = (y, x1 - 0.3, x2 + 0.3)
+    for (x, net), (low, high) in tracks.items():
+        y = buses[net][0]
+        _line(block, "Metal3", x, min(low, y) - 0.1, x, max(high, y) + 0.1, 0.3)
+        _cut(block, "Via3", x, y, pads=(False, False))
+    outline = (x0 - 3.35, bottom_edge, x0 + NPN_PITCH_X * (columns - 1) + 3.35, top_edge)
+    return buses, outline
+
+
+def _mos_row(block, x, y, devices, kind, tie, gap=0.6):
+    """HV MOS devices side by side, each (w, l, ng, gate, drain, source), Activ bottoms at y.
+
+    Gates are strapped in poly below and reach Metal2 buses further down, above the tap row.
+    Drains, and sources that are not the tie net, rise on Metal1 to Metal2 buses above the row.
+    Returns {net: y} for both sets of buses, the buses' x extent and the tap's centre line.
+    """
+    placed = []
+    cursor = x
+    for w, l, ng, gate, drain, source in devices:
+        block.place(kind, cursor, y, w=f"{w}u", l=f"{l}u", ng=ng)
+        placed.append((cursor, w, l, ng, gate, drain, source))
+        cursor += ng * (l + 0.38) + 0.30 + gap
+    right = cursor - gap
+    top = y + max(w / ng for _, w, _, ng, *_ in placed)
+
+    gate_nets = list(dict.fromkeys(gate for *_, gate, _, _ in placed))
+    up_nets = list(dict.fromkeys(net for *_, drain, source in placed
+                                 for net in (drain, source) if net != tie))
+    gate_y = {net: y - 1.3 - 0.8 * k for k, net in enumerate(gate_nets)}
+    up_y = {net: top + 0.9 + 0.8 * k for k, net in enumerate(up_nets)}
+    tap_y = y - 1.3 - 0.8 * len(gate_nets) - 0.3
+
+    for x0, w, l, ng, gate, drain, source in placed:
+        pitch = l + 0.38
+
+        # gate strap and contacts
+        block.box("GatPoly", x0 + 0.34, y - 0.75, x0 + 0.34 + (ng - 1) * pitch + l, y - 0.18)
+        for finger in range(ng):
+            gx = x0 + 0.34 + finger * pitch + l / 2
+            block.box("Cont", gx - 0.08, y - 0.63, gx + 0.08, y - 0.47)
+            block.box("Metal1", gx - 0.08, gate_y[gate], gx + 0.08, y - 0.42)
+            _cut(block, "Via1", gx, gate_y[gate])
+
+        # source and drain strips
+        for strip in range(ng + 1):
+            sx = x0 + 0.15 + strip * pitch
+            net = source if strip % 2 == 0 else drain
+            if net == tie:
+                block.box("Metal1", sx - 0.08, tap_y, sx + 0.08, y + 0.2)
+            else:
+                block.box("Metal1", sx - 0.08, y + w / ng - 0.2, sx + 0.08, up_y[net])
+                _cut(block, "Via1", sx, up_y[net])
+
+    for net_y in list(gate_y.values()) + list(up_y.values()):
+        _line(block, "Metal2", x - 0.5, net_y, right + 0.5, net_y, 0.3)
+
+    # tap row and wells
+    if kind == "pmosHV":
+        block.box("Activ", x - 0.5, tap_y - 0.4, right + 0.5, tap_y + 0.4)
+        block.box("NWell", x - 0.9, tap_y - 0.7, right + 0.9, top + 0.7)
+        block.box("pSD", x - 0.4, y - 0.4, right + 0.4, top + 0.4)
+    else:
+        block.box("Activ", x - 0.5, tap_y - 0.4, right + 0.5, tap_y + 0.4)
+        block.box("pSD", x - 0.7, tap_y - 0.6, right + 0.7, tap_y + 0.6)
+    _line(block, "Metal1", x - 0.3, tap_y, right + 0.3, tap_y, 0.5)
+    count = int((right - x + 0.4) / 0.5)
+    for k in range(count):
+        cx = x - 0.3 + 0.5 * k + 0.25
+        block.box("Cont", cx - 0.08, tap_y - 0.08, cx + 0.08, tap_y + 0.08)
+    _raw(block, (44, 0), x - 0.62, y - 0.8, right + 0.62, top + 0.62)
+    return {"gate": gate_y, "up": up_y, "x1": x - 0.5, "x2": right + 0.5, "tap": tap_y, "top": top}
+
+
+def _npn_block(block, x0, y0, columns, rows, nx, base_net, emitter_net):
+    """npn13G2 units of one size on a shared-ring grid, each with its collector tied to its base.
+
+    Metal1 bars at both ends of a column join the collector and base strips of every row, and
+    Metal3 lines over the emitters join them.  Returns the Metal3 points of both nets at the top.
+    """
+    last = (nx - 1) * 1.85
+    pitch_x = last + 6.3 - 0.5
+    top = y0 + NPN_PITCH_Y * (rows - 1)
+    points = {base_net: [], emitter_net: []}
+    for i in range(columns):
+        xc = x0 + pitch_x * i
+        for j in range(rows):
+            block.place("npn13G2", xc, y0 + NPN_PITCH_Y * j, Nx=nx)
+            for k in range(nx - 1):
+                _cut(block, "Via2", xc + 1.85 * k + 0.925, y0 + NPN_PITCH_Y * j, pads=(False, False))
+        for bar in (xc - 0.725, xc + last + 0.725):
+            block.box("Metal1", bar - 0.175, y0 - 1.26, bar + 0.175, top + 2.4)
+            _stack(block, bar, top + 2.2, "Metal1", "Metal3")
+            points[base_net].append((bar, top + 2.2))
+        for k in range(nx - 1):
+            x = xc + 1.85 * k + 0.925
+            block.box("Metal3", x - 0.3, y0 - 0.3, x + 0.3, top + 0.3)
+            points[emitter_net].append((x, top))
+    outline = (x0 - 3.35, y0 - 3.33, x0 + pitch_x * (columns - 1) + last + 3.35, top + 3.78)
+    return points, outline
+
+
+def _res(block, kind, x, y, w, l, bends=0):
+    """A resistor standing up from (x, y); returns its two terminals, already on Metal2."""
+    block.place(kind, x, y, w=f"{w}u", l=f"{l}u", b=bends)
+    head = 0.2 if kind == "rsil" else 0.3
+    first = (x + w / 2, y - head)
+    if bends % 2:
+        second = (x + bends * (w + 0.18) + w / 2, y - head)
+    else:
+        second = (x + w / 2, y + (bends + 1) * l + bends * (w + 0.18) + head)
+    for px, py in (first, second):
+        _cut(block, "Via1", px, py, pads=(False, False))
+        block.box("Metal2", px - 0.2, py - 0.2, px + 0.2, py + 0.2)
+    return first, second
+
+
 def draw_ptat_bias():
     block = Block("ptat_bias")
+    spine_nets = ["pgate", "sgate", "core_base", "vb1", "vb2", "vb3", "lim", "rail", "start_sense",
+                  "pd_buf", "pdb_buf", "pdb_weak", "pd", "vb2_off", "rail_feed"]
+    spine = {"vss": -7.0, "vdd": -10.0}
+    spine.update({net: -12.5 - 1.2 * k for k, net in enumerate(spine_nets)})
+    left_edge = min(spine.values()) - 1.5
+
+    def to_spine(net, y, x, layer):
+        via = {"Metal2": "Via2", "Metal4": "Via3"}[layer]
+        _line(block, layer, spine[net], y, x, y, 0.3 if layer == "Metal2" else 0.6)
+        _cut(block, via, spine[net], y)
+
+    def tie(net, y, x):
+        _line(block, "Metal1", spine[net], y, x, y, 0.5)
+        _stack(block, spine[net], y, "Metal1", "Metal3")
+
+    def rise(x, y1, y2, layer="Metal3"):
+        _line(block, layer, x, y1, x, y2, 0.3)
+
+    def mos_buses(row):
+        for net, y in list(row["gate"].items()) + list(row["up"].items()):
+            if net in spine:
+                to_spine(net, y, row["x1"], "Metal2")
+        tie("vss" if row.get("kind") == "n" else "vdd", row["tap"], row["x1"])
+
+    # limiter reference, clamp and rail feed
+    qm_points, qm_outline = _npn_block(block, 0, 0, 4, 4, 10, "lim", "rail")
+    ring = _tap_ring(block, "ptap", *qm_outline, gap=-0.2)
+    tie("vss", 0, ring[0] + 0.4)
+    rail_y = ring[3] + 1.5
+    lim_y = ring[3] + 2.7
+    for net, bus_y in (("rail", rail_y), ("lim", lim_y)):
+        for x, y in qm_points[net]:
+            rise(x, y, bus_y)
+            _cut(block, "Via3", x, bus_y, pads=(False, False))
+        to_spine(net, bus_y, max(x for x, _ in qm_points[net]) + 0.3, "Metal4")
+
+    qc_points, qc_outline = _npn_block(block, 104, 0, 1, 1, 4, "clamp", "vss")
+    qc_ring = _tap_ring(block, "ptap", *qc_outline, gap=-0.2)
+    _line(block, "Metal1", ring[2] - 0.4, 0, qc_ring[0] + 0.4, 0, 0.5)
+    for x, y in qc_points["vss"]:
+        rise(x, y, rail_y - 1.2)
+    _line(block, "Metal4", qc_ring[0] + 0.4, rail_y - 1.2, qc_points["vss"][-1][0] + 0.3, rail_y - 1.2, 0.6)
+    for x, y in qc_points["vss"]:
+        _cut(block, "Via3", x, rail_y - 1.2, pads=(False, False))
+    _stack(block, qc_ring[0] + 0.4, rail_y - 1.2, "Metal1", "Metal4")
+    block.box("Metal1", qc_ring[0] + 0.15, 0, qc_ring[0] + 0.65, rail_y - 1.2)
+
+    # rail clamp and rail feed resistors
+    rl_clamp, rl_rail = _res(block, "rsil", 118, -6, 2, 17)
+    rf_feed, rf_rail = _res(block, "rppd", 124, -6, 4, 10.75)
+    for x, y in qc_points["clamp"]:
+        rise(x, y, lim_y + 1.2)
+        _cut(block, "Via3", x, lim_y + 1.2, pads=(False, False))
+    _line(block, "Metal4", qc_points["clamp"][0][0] - 0.3, lim_y + 1.2, rl_clamp[0] + 2.5, lim_y + 1.2, 0.6)
+    _line(block, "Metal2", rl_clamp[0], rl_clamp[1], rl_clamp[0] + 2.5, rl_clamp[1], 0.4)
+    _stack(block, rl_clamp[0] + 2.5, rl_clamp[1], "Metal2", "Metal3")
+    rise(rl_clamp[0] + 2.5, rl_clamp[1], lim_y + 1.2)
+    _cut(block, "Via3", rl_clamp[0] + 2.5, lim_y + 1.2, pads=(False, False))
+    _line(block, "Metal4", qm_points["rail"][-1][0], rail_y, rf_rail[0], rail_y, 0.6)
+    for x, y in (rl_rail, rf_rail):
+        _stack(block, x, y, "Metal2", "Metal3")
+        rise(x, y, rail_y)
+        _cut(block, "Via3", x, rail_y, pads=(False, False))
+    rf_y = lim_y + 2.4
+    _line(block, "Metal2", rf_feed[0], rf_feed[1], rf_feed[0] + 3.0, rf_feed[1], 0.4)
+    _stack(block, rf_feed[0] + 3.0, rf_feed[1], "Metal2", "Metal3")
+    rise(rf_feed[0] + 3.0, rf_feed[1], rf_y)
+    _cut(block, "Via3", rf_feed[0] + 3.0, rf_y, pads=(False, False))
+    to_spine("rail_feed", rf_y, rf_feed[0] + 3.3, "Metal4")
+
+    # power-down and start-up nmos
+    nmos = [(1, 0.5, 1, "pd", "pdb_weak", "vss"), (1, 0.5, 1, "pdb_weak", "pd_buf", "vss"),
+            (1, 0.5, 1, "pd_buf", "pdb_buf", "vss"), (10, 0.5, 1, "pd_buf", "vb1", "vss"),
+            (1, 0.5, 1, "pd_buf", "vb2_off", "vss"), (1, 0.5, 1, "pd_buf", "vb3", "vss"),
+            (1, 0.5, 1, "pd_buf", "core_base", "vss"), (0.5, 20, 1, "vdd", "start_sense", "vss")]
+    row = _mos_row(block, 0, 36, nmos, "nmosHV", "vss")
+    row["kind"] = "n"
+    mos_buses(row)
+
+    # replica resistors
+    base = 56
+    vss_y, off_y, vb2_y, vb3_y = base - 1.5, base - 2.7, base - 3.9, base - 5.1
+    rises = []
+    rb1 = _res(block, "rppd", 10, base, 0.5, 15.46)
+    re1 = _res(block, "rsil", 17, base, 2, 14.66)
+    rs2 = _res(block, "rppd", 52, base, 0.5, 24.115, 3)
+    rb2 = _res(block, "rppd", 56, base, 0.5, 26.965, 7)
+    re2 = _res(block, "rsil", 64, base, 2, 35.6)
+    rb3 = _res(block, "rppd", 72.8, base, 0.5, 10.86, 3)
+    re3 = _res(block, "rppd", 80, base, 2, 13.66)
+    for (x, y), gap_x, net in ((rb1[1], 8.7, "vb1"), (rb1[0], 14.5, "rep1_b"), (re1[1], 20.3, "rep1_e"),
+                               (rs2[1], 55.1, "vb2"), (rb2[0], 55.1, "vb2"), (rb2[1], 60.9, "rep2_b"),
+                               (re2[1], 66.7, "rep2_e"), (rb3[0], 72.5, "vb3"), (rb3[1], 78.3, "rep3_b"),
+                               (re3[1], 84.1, "rep3_e")):
+        _line(block, "Metal2", x, y, gap_x, y, 0.4)
+        rises.append((gap_x, y, net))
+    for x, y in (re1[0], re2[0], re3[0]):
+        _stack(block, x, y, "Metal2", "Metal3")
+        rise(x, y, vss_y)
+        _cut(block, "Via3", x, vss_y, pads=(False, False))
+    to_spine("vss", vss_y, 81.3, "Metal4")
+    _stack(block, rs2[0][0], rs2[0][1], "Metal2", "Metal3")
+    rise(rs2[0][0], rs2[0][1], off_y)
+    _cut(block, "Via3", rs2[0][0], off_y, pads=(False, False))
+    to_spine("vb2_off", off_y, rs2[0][0] + 0.3, "Metal4")
+    for x, y, net in rises:
+        _stack(block, x, y, "Metal2", "Metal3")
+    for gap_x, low_y, net in ((55.1, rs2[1][1], "vb2"), (72.5, rb3[0][1], "vb3")):
+        rise(gap_x, low_y, vb2_y if net == "vb2" else vb3_y)
+        _cut(block, "Via3", gap_x, vb2_y if net == "vb2" else vb3_y, pads=(False, False))
+        to_spine(net, vb2_y if net == "vb2" else vb3_y, gap_x + 0.3, "Metal4")
+
+    # replicas of Q1, Q2 and Q3
+    d, r1, r2, r3 = (("vss",) * 3, ("vb1", "rep1_b", "rep1_e"), ("vb2", "rep2_b", "rep2_e"),
+                     ("vb3", "rep3_b", "rep3_e"))
+    buses, outline = _npn_array(block, 0, 102, [[d] + [r1] * 8 + [d, r2, r2, d, r3, d]], "bottom")
+    ring = _tap_ring(block, "ptap", *outline, gap=-0.2)
+    tie("vss", outline[1] + 3, ring[0] + 0.4)
+    for net in ("vb2", "rep2_b", "rep2_e"):
+        _line(block, "Metal4", 50.5, buses[net][0], 70, buses[net][0], 0.6)
+    for net in ("vb3", "rep3_b", "rep3_e"):
+        _line(block, "Metal4", 72.2, buses[net][0], 85, buses[net][0], 0.6)
+    for x, y, net in rises:
+        rise(x, y, buses[net][0])
+        _cut(block, "Via3", x, buses[net][0], pads=(False, False))
+    for net in ("vss", "vb1"):
+        to_spine(net, buses[net][0], buses[net][1], "Metal4")
+
+    # delta-VBE core and slave, dummies at both ends
+    core = [["D"] + ["B" if (i + j) % 2 else "S" for i in range(8)] + ["A"]
+            + ["B" if (i + j) % 2 else "S" for i in range(8)][::-1] + ["D"] for j in range(4)]
+    kinds = {"D": ("vss", "vss", "vss"), "A": ("core_base", "core_base", "vss"),
+             "B": ("pgate", "core_base", "core_emit"), "S": ("sgate", "core_base", "slave_emit")}
+    buses, outline = _npn_array(block, 0, 112, [[kinds[k] for k in row] for row in core])
+    ring = _tap_ring(block, "ptap", *outline, gap=-0.2)
+    tie("vss", outline[1] + 3, ring[0] + 0.4)
+    for net in ("vss", "sgate", "core_base", "pgate"):
+        to_spine(net, buses[net][0], buses[net][1], "Metal4")
+
+    # R_ptat in equal segments: rppd pair, then rhigh pair
+    rpp1 = _res(block, "rppd", 114, 118, 2, 3.525)
+    rpp0 = _res(block, "rppd", 117, 118, 2, 3.525)
+    rph1 = _res(block, "rhigh", 120, 118, 4, 3.23)
+    rph0 = _res(block, "rhigh", 125, 118, 4, 3.23)
+    for first, second in ((rpp1[0], rpp0[0]), (rpp0[1], rph1[1]), (rph1[0], rph0[0])):
+        _line(block, "Metal2", first[0], first[1], second[0], first[1], 0.4)
+        _line(block, "Metal2", second[0], first[1], second[0], second[1], 0.4)
+    emit_y = buses["core_emit"][0]
+    _line(block, "Metal4", buses["core_emit"][2], emit_y, rpp1[1][0], emit_y, 0.6)
+    _stack(block, rpp1[1][0], rpp1[1][1], "Metal2", "Metal3")
+    rise(rpp1[1][0], rpp1[1][1], emit_y)
+    _cut(block, "Via3", rpp1[1][0], emit_y, pads=(False, False))
+    _stack(block, rph0[1][0], rph0[1][1], "Metal2", "Metal4")
+    to_spine("vss", rph0[1][1], rph0[1][0], "Metal4")
+
+    # slave emitter resistor up the right edge
+    rs = _res(block, "rsil", 136, 88, 0.5, 138)
+    slave_y = buses["slave_emit"][0]
+    _line(block, "Metal4", buses["slave_emit"][2], slave_y, 137.5, slave_y, 0.6)
+    _line(block, "Metal2", rs[0][0], rs[0][1], 137.5, rs[0][1], 0.4)
+    _stack(block, 137.5, rs[0][1], "Metal2", "Metal3")
+    rise(137.5, rs[0][1], slave_y)
+    _cut(block, "Via3", 137.5, slave_y, pads=(False, False))
+    _stack(block, rs[1][0], rs[1][1], "Metal2", "Metal4")
+    to_spine("vss", rs[1][1], rs[1][0], "Metal4")
+
+    # power-down switches, start-up and rail feed
+    misc = [(0.5, 5, 1, "vss", "pdb_weak", "vdd"), (2, 0.5, 1, "pdb_weak", "pd_buf", "vdd"),
+            (2, 0.5, 1, "pd_buf", "pdb_buf", "vdd"), (4, 0.5, 1, "pdb_buf", "pgate", "vdd"),
+            (4, 0.5, 1, "pdb_buf", "sgate", "vdd"), (2, 0.5, 1, "start_sense", "start_inj", "vdd"),
+            (2, 0.5, 1, "pd_buf", "core_base", "start_inj"), (100, 0.5, 10, "pd_buf", "rail_feed", "vdd")]
+    mos_buses(_mos_row(block, 0, 150, misc, "pmosHV", "vdd"))
+
+    # pgate mirrors, MP1 and MP2 in the middle
+    unit = (28, 1.5, 2, "pgate")
+    pgate_row = [(7, 1.5, 1, "pgate", "start_sense", "vdd"), (7, 1.5, 1, "pgate", "lim", "vdd")]
+    pgate_row += [unit + ("vb1", "vdd")] * 4 + [unit + ("pgate", "vdd"), unit + ("core_base", "vdd")]
+    pgate_row += [unit + ("vb1", "vdd")] * 4 + [(9.3, 1.5, 1, "pgate", "sgate", "vdd")]
+    mos_buses(_mos_row(block, 0, 171, pgate_row, "pmosHV", "vdd"))
+
+    # sgate mirrors, mirrored about the middle of each row
+    half_a = ["vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2"]
+    half_b = ["vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2"]
+    for y, drains in ((194, half_a + ["sgate"] + half_a[::-1]), (212, half_b + half_b[::-1])):
+        mos_buses(_mos_row(block, 0, y, [(48, 0.5, 4, "sgate", net, "vdd") for net in drains], "pmosHV", "vdd"))
+
+    # vb2 release capacitor over the sgate mirrors
+    block.place("cmim", 8, 196, w="30u", l="30u")
+    block.box("TopMetal1", 1, 205, 9, 215)
+    block.via(3, 210, "Metal4", "TopMetal1", 2, 2)
+    to_spine("vb2", 210, 3, "Metal4")
+    block.box("Metal5", 38, 200, 42, 203)
+    _stack(block, 41, 201.5, "Metal4", "Metal5")
+    to_spine("vss", 201.5, 41, "Metal4")
+
+    # spines and ports
+    bottom, top = -20, 232
+    for net, x in spine.items():
+        _line(block, "Metal3", x, bottom, x, top, 2.0 if net in ("vss", "vdd") else 0.6)
+    for k, net in enumerate(("vb1", "vb2", "vb3", "rail", "lim")):
+        y = -9 - 2.0 * k
+        _cut(block, "Via3", spine[net], y)
+        _line(block, "Metal4", left_edge, y, spine[net], y, 0.6)
+        block.pin(net, "Metal4", left_edge, y - 0.5, left_edge + 1, y + 0.5)
+    for net in ("pd", "vdd", "vss"):
+        x = spine[net]
+        block.pin(net, "Metal3", x - 0.5, bottom - 0.3, x + 0.5, bottom + 0.7)
     return block
-
-
-
-
-
-
-
-
 
 
 DRAWINGS = {"cb_stage": draw_cb_stage, "ce_stage": draw_ce_stage, "ptat_bias": draw_ptat_bias}
