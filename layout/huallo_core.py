@@ -455,10 +455,10 @@ def draw_ptat_bias():
     rises = []
     rb1 = _res(block, "rppd", 10, base, 0.5, 15.46)
     re1 = _res(block, "rsil", 17, base, 2, 14.66)
-    rs2 = _res(block, "rppd", 52, base, 0.5, 24.115, 3)
-    rb2 = _res(block, "rppd", 56, base, 0.5, 26.965, 7)
+    rs2 = _res(block, "rppd", 52, base, 0.5, 24.285, 3)
+    rb2 = _res(block, "rppd", 56, base, 0.5, 36.54, 5)
     re2 = _res(block, "rsil", 64, base, 2, 35.6)
-    rb3 = _res(block, "rppd", 72.8, base, 0.5, 10.86, 3)
+    rb3 = _res(block, "rppd", 72.8, base, 0.5, 23.015, 1)
     re3 = _res(block, "rppd", 80, base, 2, 13.66)
     for (x, y), gap_x, net in ((rb1[1], 8.7, "vb1"), (rb1[0], 14.5, "rep1_b"), (re1[1], 20.3, "rep1_e"),
                                (rs2[1], 55.1, "vb2"), (rb2[0], 55.1, "vb2"), (rb2[1], 60.9, "rep2_b"),
