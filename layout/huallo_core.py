@@ -375,24 +375,42 @@ def draw_ptat_bias():
     spine = {"vss": -7.0, "vdd": -10.0}
     spine.update({net: -12.5 - 1.2 * k for k, net in enumerate(spine_nets)})
     left_edge = min(spine.values()) - 1.5
+    reach = {net: [] for net in spine}
 
     def to_spine(net, y, x, layer):
         via = {"Metal2": "Via2", "Metal4": "Via3"}[layer]
+        reach[net].append(y)
         _line(block, layer, spine[net], y, x, y, 0.3 if layer == "Metal2" else 0.6)
         _cut(block, via, spine[net], y)
 
     def tie(net, y, x):
+        reach[net].append(y)
         _line(block, "Metal1", spine[net], y, x, y, 0.5)
         _stack(block, spine[net], y, "Metal1", "Metal3")
 
     def rise(x, y1, y2, layer="Metal3"):
         _line(block, layer, x, y1, x, y2, 0.3)
 
-    def mos_buses(row):
-        for net, y in list(row["gate"].items()) + list(row["up"].items()):
-            if net in spine:
+    def mos_buses(row, supply, lifted=False):
+        """Buses of a MOS row to the spines; a lifted row crosses its neighbour on Metal4."""
+        nets = [(net, y) for net, y in list(row["gate"].items()) + list(row["up"].items()) if net in spine]
+        if not lifted:
+            for net, y in nets:
                 to_spine(net, y, row["x1"], "Metal2")
-        tie("vss" if row.get("kind") == "n" else "vdd", row["tap"], row["x1"])
+            tie(supply, row["tap"], row["x1"])
+            return
+        x = row["x1"] - 1.0
+        for net, y in nets:
+            _line(block, "Metal2", x, y, row["x1"], y, 0.3)
+            _stack(block, x, y, "Metal2", "Metal4")
+            reach[net].append(y)
+            _line(block, "Metal4", spine[net], y, x, y, 0.4)
+            _cut(block, "Via3", spine[net], y)
+        _line(block, "Metal1", x, row["tap"], row["x1"], row["tap"], 0.5)
+        _stack(block, x, row["tap"], "Metal1", "Metal4")
+        reach[supply].append(row["tap"])
+        _line(block, "Metal4", spine[supply], row["tap"], x, row["tap"], 0.4)
+        _cut(block, "Via3", spine[supply], row["tap"])
 
     # limiter reference, clamp and rail feed
     qm_points, qm_outline = _npn_block(block, 0, 0, 4, 4, 10, "lim", "rail")
@@ -445,12 +463,10 @@ def draw_ptat_bias():
             (1, 0.5, 1, "pd_buf", "pdb_buf", "vss"), (10, 0.5, 1, "pd_buf", "vb1", "vss"),
             (1, 0.5, 1, "pd_buf", "vb2_off", "vss"), (1, 0.5, 1, "pd_buf", "vb3", "vss"),
             (1, 0.5, 1, "pd_buf", "core_base", "vss"), (0.5, 20, 1, "vdd", "start_sense", "vss")]
-    row = _mos_row(block, 0, 36, nmos, "nmosHV", "vss")
-    row["kind"] = "n"
-    mos_buses(row)
+    mos_buses(_mos_row(block, 92, 41, nmos, "nmosHV", "vss"), "vss", lifted=True)
 
     # replica resistors
-    base = 56
+    base = 35
     vss_y, off_y, vb2_y, vb3_y = base - 1.5, base - 2.7, base - 3.9, base - 5.1
     rises = []
     rb1 = _res(block, "rppd", 10, base, 0.5, 15.46)
@@ -485,7 +501,7 @@ def draw_ptat_bias():
     # replicas of Q1, Q2 and Q3
     d, r1, r2, r3 = (("vss",) * 3, ("vb1", "rep1_b", "rep1_e"), ("vb2", "rep2_b", "rep2_e"),
                      ("vb3", "rep3_b", "rep3_e"))
-    buses, outline = _npn_array(block, 0, 102, [[d] + [r1] * 8 + [d, r2, r2, d, r3, d]], "bottom")
+    buses, outline = _npn_array(block, 0, 81, [[d] + [r1] * 8 + [d, r2, r2, d, r3, d]], "bottom")
     ring = _tap_ring(block, "ptap", *outline, gap=-0.2)
     tie("vss", outline[1] + 3, ring[0] + 0.4)
     for net in ("vb2", "rep2_b", "rep2_e"):
@@ -503,17 +519,17 @@ def draw_ptat_bias():
             + ["B" if (i + j) % 2 else "S" for i in range(8)][::-1] + ["D"] for j in range(4)]
     kinds = {"D": ("vss", "vss", "vss"), "A": ("core_base", "core_base", "vss"),
              "B": ("pgate", "core_base", "core_emit"), "S": ("sgate", "core_base", "slave_emit")}
-    buses, outline = _npn_array(block, 0, 112, [[kinds[k] for k in row] for row in core])
+    buses, outline = _npn_array(block, 0, 91, [[kinds[k] for k in row] for row in core])
     ring = _tap_ring(block, "ptap", *outline, gap=-0.2)
     tie("vss", outline[1] + 3, ring[0] + 0.4)
     for net in ("vss", "sgate", "core_base", "pgate"):
         to_spine(net, buses[net][0], buses[net][1], "Metal4")
 
     # R_ptat in equal segments: rppd pair, then rhigh pair
-    rpp1 = _res(block, "rppd", 114, 118, 2, 3.525)
-    rpp0 = _res(block, "rppd", 117, 118, 2, 3.525)
-    rph1 = _res(block, "rhigh", 120, 118, 4, 3.23)
-    rph0 = _res(block, "rhigh", 125, 118, 4, 3.23)
+    rpp1 = _res(block, "rppd", 114, 97, 2, 3.525)
+    rpp0 = _res(block, "rppd", 117, 97, 2, 3.525)
+    rph1 = _res(block, "rhigh", 120, 97, 4, 3.23)
+    rph0 = _res(block, "rhigh", 125, 97, 4, 3.23)
     for first, second in ((rpp1[0], rpp0[0]), (rpp0[1], rph1[1]), (rph1[0], rph0[0])):
         _line(block, "Metal2", first[0], first[1], second[0], first[1], 0.4)
         _line(block, "Metal2", second[0], first[1], second[0], second[1], 0.4)
@@ -526,7 +542,7 @@ def draw_ptat_bias():
     to_spine("vss", rph0[1][1], rph0[1][0], "Metal4")
 
     # slave emitter resistor up the right edge
-    rs = _res(block, "rsil", 136, 88, 0.5, 138)
+    rs = _res(block, "rsil", 136, 50, 0.5, 138)
     slave_y = buses["slave_emit"][0]
     _line(block, "Metal4", buses["slave_emit"][2], slave_y, 137.5, slave_y, 0.6)
     _line(block, "Metal2", rs[0][0], rs[0][1], 137.5, rs[0][1], 0.4)
@@ -541,42 +557,45 @@ def draw_ptat_bias():
             (2, 0.5, 1, "pd_buf", "pdb_buf", "vdd"), (4, 0.5, 1, "pdb_buf", "pgate", "vdd"),
             (4, 0.5, 1, "pdb_buf", "sgate", "vdd"), (2, 0.5, 1, "start_sense", "start_inj", "vdd"),
             (2, 0.5, 1, "pd_buf", "core_base", "start_inj"), (100, 0.5, 10, "pd_buf", "rail_feed", "vdd")]
-    mos_buses(_mos_row(block, 0, 150, misc, "pmosHV", "vdd"))
+    mos_buses(_mos_row(block, 60, 129, misc, "pmosHV", "vdd"), "vdd", lifted=True)
 
     # pgate mirrors, MP1 and MP2 in the middle
     unit = (28, 1.5, 2, "pgate")
     pgate_row = [(7, 1.5, 1, "pgate", "start_sense", "vdd"), (7, 1.5, 1, "pgate", "lim", "vdd")]
     pgate_row += [unit + ("vb1", "vdd")] * 4 + [unit + ("pgate", "vdd"), unit + ("core_base", "vdd")]
     pgate_row += [unit + ("vb1", "vdd")] * 4 + [(9.3, 1.5, 1, "pgate", "sgate", "vdd")]
-    mos_buses(_mos_row(block, 0, 171, pgate_row, "pmosHV", "vdd"))
+    mos_buses(_mos_row(block, 0, 129, pgate_row, "pmosHV", "vdd"), "vdd")
 
     # sgate mirrors, mirrored about the middle of each row
     half_a = ["vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2"]
     half_b = ["vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2"]
-    for y, drains in ((194, half_a + ["sgate"] + half_a[::-1]), (212, half_b + half_b[::-1])):
-        mos_buses(_mos_row(block, 0, y, [(48, 0.5, 4, "sgate", net, "vdd") for net in drains], "pmosHV", "vdd"))
+    for y, drains in ((152, half_a + ["sgate"] + half_a[::-1]), (170, half_b + half_b[::-1])):
+        row = _mos_row(block, 0, y, [(48, 0.5, 4, "sgate", net, "vdd") for net in drains], "pmosHV", "vdd")
+        mos_buses(row, "vdd")
 
     # vb2 release capacitor over the sgate mirrors
-    block.place("cmim", 8, 196, w="30u", l="30u")
-    block.box("TopMetal1", 1, 205, 9, 215)
-    block.via(3, 210, "Metal4", "TopMetal1", 2, 2)
-    to_spine("vb2", 210, 3, "Metal4")
-    block.box("Metal5", 38, 200, 42, 203)
-    _stack(block, 41, 201.5, "Metal4", "Metal5")
-    to_spine("vss", 201.5, 41, "Metal4")
+    block.place("cmim", 8, 154, w="30u", l="30u")
+    block.box("TopMetal1", 1, 163, 9, 173)
+    block.via(3, 168, "Metal4", "TopMetal1", 2, 2)
+    to_spine("vb2", 168, 3, "Metal4")
+    block.box("Metal5", 38, 158, 42, 161)
+    _stack(block, 41, 159.5, "Metal4", "Metal5")
+    to_spine("vss", 159.5, 41, "Metal4")
 
     # spines and ports
-    bottom, top = -20, 232
-    for net, x in spine.items():
-        _line(block, "Metal3", x, bottom, x, top, 2.0 if net in ("vss", "vdd") else 0.6)
+    bottom = -20
     for k, net in enumerate(("vb1", "vb2", "vb3", "rail", "lim")):
         y = -9 - 2.0 * k
+        reach[net].append(y)
         _cut(block, "Via3", spine[net], y)
         _line(block, "Metal4", left_edge, y, spine[net], y, 0.6)
         block.pin(net, "Metal4", left_edge, y - 0.5, left_edge + 1, y + 0.5)
     for net in ("pd", "vdd", "vss"):
         x = spine[net]
+        reach[net].append(bottom)
         block.pin(net, "Metal3", x - 0.5, bottom - 0.3, x + 0.5, bottom + 0.7)
+    for net, x in spine.items():
+        _line(block, "Metal3", x, min(reach[net]), x, max(reach[net]), 2.0 if net in ("vss", "vdd") else 0.6)
     return block
 
 
