@@ -157,34 +157,33 @@ def _line(block, layer, x1, y1, x2, y2, width):
         block.box(layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
 
 
-def _tap_ring(block, kind, x1, y1, x2, y2, gap=0.4):
-    """A contacted ptap or ntap ring of 0.8 um Activ around the box, gap um outside it."""
-    outer = (x1 - gap - 0.8, y1 - gap - 0.8, x2 + gap + 0.8, y2 + gap + 0.8)
-    inner = (x1 - gap, y1 - gap, x2 + gap, y2 + gap)
+def _ptap_ring(block, x1, y1, x2, y2):
+    """A contacted ptap ring around npn13G2 units whose outline is the box.
+
+    Its Activ abuts the units' own uncontacted rings, so those are tied to vss through it.
+    """
+    inner = (x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
+    outer = (x1 - 0.6, y1 - 0.6, x2 + 0.6, y2 + 0.6)
     sides = [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
              (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
     for index, (a, b, c, d) in enumerate(sides):
         block.box("Activ", a, b, c, d)
+        block.box("pSD", max(a - 0.2, outer[0] - 0.2), max(b - 0.2, outer[1] - 0.2),
+                  min(c + 0.2, outer[2] + 0.2), min(d + 0.2, outer[3] + 0.2))
         middle_x, middle_y = (a + c) / 2, (b + d) / 2
         if index < 2:
             _line(block, "Metal1", a + 0.2, middle_y, c - 0.2, middle_y, 0.5)
-            count = int((c - a - 0.6) / 0.5)
-            for k in range(count):
-                block.box("Cont", a + 0.3 + 0.5 * k + 0.17, middle_y - 0.08, a + 0.3 + 0.5 * k + 0.33, middle_y + 0.08)
+            for k in range(int((c - a - 0.6) / 0.5)):
+                block.box("Cont", a + 0.47 + 0.5 * k, middle_y - 0.08, a + 0.63 + 0.5 * k, middle_y + 0.08)
         else:
             _line(block, "Metal1", middle_x, b - 0.5, middle_x, d + 0.5, 0.5)
-            count = int((d - b - 0.6) / 0.5)
-            for k in range(count):
-                block.box("Cont", middle_x - 0.08, b + 0.3 + 0.5 * k + 0.17, middle_x + 0.08, b + 0.3 + 0.5 * k + 0.33)
-    implant, margin = ("pSD", 0.2) if kind == "ptap" else ("NWell", 0.3)
-    for a, b, c, d in sides:
-        block.box(implant, max(a - margin, outer[0] - margin), max(b - margin, outer[1] - margin),
-                  min(c + margin, outer[2] + margin), min(d + margin, outer[3] + margin))
+            for k in range(int((d - b - 0.6) / 0.5)):
+                block.box("Cont", middle_x - 0.08, b + 0.47 + 0.5 * k, middle_x + 0.08, b + 0.63 + 0.5 * k)
     return outer
 
 
 def _bus_levels(spans):
-    """Packs bus spans {net: (x1, x2)} into levels so that spans on one level keep 2 um apart."""
+    """Packs bus spans {net: (x1, x2)} into levels, spans on one level at least 2 um apart."""
     levels = []
     placed = {}
     for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1][0]):
@@ -196,14 +195,13 @@ def _bus_levels(spans):
         else:
             levels.append([(x1, x2)])
             placed[net] = len(levels) - 1
-    return placed, len(levels)
+    return placed
 
 
 def _npn_array(block, x0, y0, rows, bus_side="top"):
     """Single-emitter npn13G2 units on a shared-ring grid, rows bottom up, each unit (c, b, e).
 
-    Every column carries Metal3 tracks for the nets of its units, and the tracks end on Metal4 buses
-    above or below the array.  Returns {net: (y, x1, x2)} of the buses and the units' outline.
+    Each column has Metal3 tracks for the nets of its units, ending on Metal4 buses above or below.
     """
     columns = len(rows[0])
     slots = {"c": (-1.8, 1.8), "b": (-1.2, 1.2), "e": (-0.45, 0.45)}
@@ -241,7 +239,7 @@ def _npn_array(block, x0, y0, rows, bus_side="top"):
     for (x, net) in tracks:
         a, b = spans.get(net, (x, x))
         spans[net] = (min(a, x), max(b, x))
-    placed, count = _bus_levels(spans)
+    placed = _bus_levels(spans)
     top_edge = y0 + NPN_PITCH_Y * (len(rows) - 1) + 3.78
     bottom_edge = y0 - 3.33
     buses = {}
@@ -264,9 +262,7 @@ def _npn_array(block, x0, y0, rows, bus_side="top"):
 def _mos_row(block, x, y, devices, kind, tie, gap=0.6):
     """HV MOS devices side by side, each (w, l, ng, gate, drain, source), Activ bottoms at y.
 
-    Gates are strapped in poly below and reach Metal2 buses further down, above the tap row.
-    Drains, and sources that are not the tie net, rise on Metal1 to Metal2 buses above the row.
-    Returns {net: y} for both sets of buses, the buses' x extent and the tap's centre line.
+    Gate buses run below the devices and above the tap row, drain buses above the devices.
     """
     placed = []
     cursor = x
@@ -309,20 +305,17 @@ def _mos_row(block, x, y, devices, kind, tie, gap=0.6):
         _line(block, "Metal2", x - 0.5, net_y, right + 0.5, net_y, 0.3)
 
     # tap row and wells
+    block.box("Activ", x - 0.5, tap_y - 0.4, right + 0.5, tap_y + 0.4)
     if kind == "pmosHV":
-        block.box("Activ", x - 0.5, tap_y - 0.4, right + 0.5, tap_y + 0.4)
         block.box("NWell", x - 0.9, tap_y - 0.7, right + 0.9, top + 0.7)
         block.box("pSD", x - 0.4, y - 0.4, right + 0.4, top + 0.4)
     else:
-        block.box("Activ", x - 0.5, tap_y - 0.4, right + 0.5, tap_y + 0.4)
         block.box("pSD", x - 0.7, tap_y - 0.6, right + 0.7, tap_y + 0.6)
     _line(block, "Metal1", x - 0.3, tap_y, right + 0.3, tap_y, 0.5)
-    count = int((right - x + 0.4) / 0.5)
-    for k in range(count):
-        cx = x - 0.3 + 0.5 * k + 0.25
-        block.box("Cont", cx - 0.08, tap_y - 0.08, cx + 0.08, tap_y + 0.08)
+    for k in range(int((right - x + 0.4) / 0.5)):
+        block.box("Cont", x - 0.13 + 0.5 * k, tap_y - 0.08, x + 0.03 + 0.5 * k, tap_y + 0.08)
     _raw(block, (44, 0), x - 0.62, y - 0.8, right + 0.62, top + 0.62)
-    return {"gate": gate_y, "up": up_y, "x1": x - 0.5, "x2": right + 0.5, "tap": tap_y, "top": top}
+    return {"gate": gate_y, "up": up_y, "x1": x - 0.5, "tap": tap_y}
 
 
 def _npn_block(block, x0, y0, columns, rows, nx, base_net, emitter_net):
@@ -388,11 +381,11 @@ def draw_ptat_bias():
         _line(block, "Metal1", spine[net], y, x, y, 0.5)
         _stack(block, spine[net], y, "Metal1", "Metal3")
 
-    def rise(x, y1, y2, layer="Metal3"):
-        _line(block, layer, x, y1, x, y2, 0.3)
+    def rise(x, y1, y2):
+        _line(block, "Metal3", x, y1, x, y2, 0.3)
 
     def mos_buses(row, supply, lifted=False):
-        """Buses of a MOS row to the spines; a lifted row crosses its neighbour on Metal4."""
+        """Takes a MOS row's buses to the spines, over a neighbouring group on Metal4 if lifted."""
         nets = [(net, y) for net, y in list(row["gate"].items()) + list(row["up"].items()) if net in spine]
         if not lifted:
             for net, y in nets:
@@ -412,9 +405,9 @@ def draw_ptat_bias():
         _line(block, "Metal4", spine[supply], row["tap"], x, row["tap"], 0.4)
         _cut(block, "Via3", spine[supply], row["tap"])
 
-    # limiter reference, clamp and rail feed
+    # limiter reference at the bottom, next to its lim and rail ports
     qm_points, qm_outline = _npn_block(block, 0, 0, 4, 4, 10, "lim", "rail")
-    ring = _tap_ring(block, "ptap", *qm_outline, gap=-0.2)
+    ring = _ptap_ring(block, *qm_outline)
     tie("vss", 0, ring[0] + 0.4)
     rail_y = ring[3] + 1.5
     lim_y = ring[3] + 2.7
@@ -424,8 +417,9 @@ def draw_ptat_bias():
             _cut(block, "Via3", x, bus_y, pads=(False, False))
         to_spine(net, bus_y, max(x for x, _ in qm_points[net]) + 0.3, "Metal4")
 
+    # rail clamp
     qc_points, qc_outline = _npn_block(block, 104, 0, 1, 1, 4, "clamp", "vss")
-    qc_ring = _tap_ring(block, "ptap", *qc_outline, gap=-0.2)
+    qc_ring = _ptap_ring(block, *qc_outline)
     _line(block, "Metal1", ring[2] - 0.4, 0, qc_ring[0] + 0.4, 0, 0.5)
     for x, y in qc_points["vss"]:
         rise(x, y, rail_y - 1.2)
@@ -435,7 +429,7 @@ def draw_ptat_bias():
     _stack(block, qc_ring[0] + 0.4, rail_y - 1.2, "Metal1", "Metal4")
     block.box("Metal1", qc_ring[0] + 0.15, 0, qc_ring[0] + 0.65, rail_y - 1.2)
 
-    # rail clamp and rail feed resistors
+    # RL and RF beside the clamp
     rl_clamp, rl_rail = _res(block, "rsil", 118, -6, 2, 17)
     rf_feed, rf_rail = _res(block, "rppd", 124, -6, 4, 10.75)
     for x, y in qc_points["clamp"]:
@@ -458,30 +452,37 @@ def draw_ptat_bias():
     _cut(block, "Via3", rf_feed[0] + 3.0, rf_y, pads=(False, False))
     to_spine("rail_feed", rf_y, rf_feed[0] + 3.3, "Metal4")
 
-    # power-down and start-up nmos
+    # power-down and start-up nmos, beside the replica resistors
     nmos = [(1, 0.5, 1, "pd", "pdb_weak", "vss"), (1, 0.5, 1, "pdb_weak", "pd_buf", "vss"),
             (1, 0.5, 1, "pd_buf", "pdb_buf", "vss"), (10, 0.5, 1, "pd_buf", "vb1", "vss"),
             (1, 0.5, 1, "pd_buf", "vb2_off", "vss"), (1, 0.5, 1, "pd_buf", "vb3", "vss"),
             (1, 0.5, 1, "pd_buf", "core_base", "vss"), (0.5, 20, 1, "vdd", "start_sense", "vss")]
     mos_buses(_mos_row(block, 92, 41, nmos, "nmosHV", "vss"), "vss", lifted=True)
 
-    # replica resistors
+    # replica resistors under their replicas' buses
     base = 35
     vss_y, off_y, vb2_y, vb3_y = base - 1.5, base - 2.7, base - 3.9, base - 5.1
     rises = []
     rb1 = _res(block, "rppd", 10, base, 0.5, 15.46)
     re1 = _res(block, "rsil", 17, base, 2, 14.66)
+
+    # Bent rppd lengths split the difference between Magic's centre-line length, which LVS
+    # compares, and the model's shorter bends, so that both stay within 1% of the schematic.
     rs2 = _res(block, "rppd", 52, base, 0.5, 24.285, 3)
     rb2 = _res(block, "rppd", 56, base, 0.5, 36.54, 5)
     re2 = _res(block, "rsil", 64, base, 2, 35.6)
     rb3 = _res(block, "rppd", 72.8, base, 0.5, 23.015, 1)
     re3 = _res(block, "rppd", 80, base, 2, 13.66)
+
+    # rises to the replica buses between npn columns, clear of the tracks
     for (x, y), gap_x, net in ((rb1[1], 8.7, "vb1"), (rb1[0], 14.5, "rep1_b"), (re1[1], 20.3, "rep1_e"),
                                (rs2[1], 55.1, "vb2"), (rb2[0], 55.1, "vb2"), (rb2[1], 60.9, "rep2_b"),
                                (re2[1], 66.7, "rep2_e"), (rb3[0], 72.5, "vb3"), (rb3[1], 78.3, "rep3_b"),
                                (re3[1], 84.1, "rep3_e")):
         _line(block, "Metal2", x, y, gap_x, y, 0.4)
         rises.append((gap_x, y, net))
+
+    # vss, vb2_off, vb2 and vb3 below the band
     for x, y in (re1[0], re2[0], re3[0]):
         _stack(block, x, y, "Metal2", "Metal3")
         rise(x, y, vss_y)
@@ -493,17 +494,19 @@ def draw_ptat_bias():
     to_spine("vb2_off", off_y, rs2[0][0] + 0.3, "Metal4")
     for x, y, net in rises:
         _stack(block, x, y, "Metal2", "Metal3")
-    for gap_x, low_y, net in ((55.1, rs2[1][1], "vb2"), (72.5, rb3[0][1], "vb3")):
-        rise(gap_x, low_y, vb2_y if net == "vb2" else vb3_y)
-        _cut(block, "Via3", gap_x, vb2_y if net == "vb2" else vb3_y, pads=(False, False))
-        to_spine(net, vb2_y if net == "vb2" else vb3_y, gap_x + 0.3, "Metal4")
+    for gap_x, low_y, net, net_y in ((55.1, rs2[1][1], "vb2", vb2_y), (72.5, rb3[0][1], "vb3", vb3_y)):
+        rise(gap_x, low_y, net_y)
+        _cut(block, "Via3", gap_x, net_y, pads=(False, False))
+        to_spine(net, net_y, gap_x + 0.3, "Metal4")
 
-    # replicas of Q1, Q2 and Q3
+    # replicas at their stages' unit size, Q1's right under the core
     d, r1, r2, r3 = (("vss",) * 3, ("vb1", "rep1_b", "rep1_e"), ("vb2", "rep2_b", "rep2_e"),
                      ("vb3", "rep3_b", "rep3_e"))
     buses, outline = _npn_array(block, 0, 81, [[d] + [r1] * 8 + [d, r2, r2, d, r3, d]], "bottom")
-    ring = _tap_ring(block, "ptap", *outline, gap=-0.2)
+    ring = _ptap_ring(block, *outline)
     tie("vss", outline[1] + 3, ring[0] + 0.4)
+
+    # Q2's and Q3's buses widened to reach three gaps between columns each
     for net in ("vb2", "rep2_b", "rep2_e"):
         _line(block, "Metal4", 50.5, buses[net][0], 70, buses[net][0], 0.6)
     for net in ("vb3", "rep3_b", "rep3_e"):
@@ -514,18 +517,19 @@ def draw_ptat_bias():
     for net in ("vss", "vb1"):
         to_spine(net, buses[net][0], buses[net][1], "Metal4")
 
-    # delta-VBE core and slave, dummies at both ends
+    # delta-VBE core and slave in one common-centroid array, QA in the middle column.
+    # Dummy columns close both ends, and every device has half its units in the outer rows.
     core = [["D"] + ["B" if (i + j) % 2 else "S" for i in range(8)] + ["A"]
             + ["B" if (i + j) % 2 else "S" for i in range(8)][::-1] + ["D"] for j in range(4)]
     kinds = {"D": ("vss", "vss", "vss"), "A": ("core_base", "core_base", "vss"),
              "B": ("pgate", "core_base", "core_emit"), "S": ("sgate", "core_base", "slave_emit")}
     buses, outline = _npn_array(block, 0, 91, [[kinds[k] for k in row] for row in core])
-    ring = _tap_ring(block, "ptap", *outline, gap=-0.2)
+    ring = _ptap_ring(block, *outline)
     tie("vss", outline[1] + 3, ring[0] + 0.4)
     for net in ("vss", "sgate", "core_base", "pgate"):
         to_spine(net, buses[net][0], buses[net][1], "Metal4")
 
-    # R_ptat in equal segments: rppd pair, then rhigh pair
+    # R_ptat segments side by side at the core_emit end of the core
     rpp1 = _res(block, "rppd", 114, 97, 2, 3.525)
     rpp0 = _res(block, "rppd", 117, 97, 2, 3.525)
     rph1 = _res(block, "rhigh", 120, 97, 4, 3.23)
@@ -552,28 +556,28 @@ def draw_ptat_bias():
     _stack(block, rs[1][0], rs[1][1], "Metal2", "Metal4")
     to_spine("vss", rs[1][1], rs[1][0], "Metal4")
 
-    # power-down switches, start-up and rail feed
+    # power-down switches, start-up and rail feed, beside the pgate mirrors
     misc = [(0.5, 5, 1, "vss", "pdb_weak", "vdd"), (2, 0.5, 1, "pdb_weak", "pd_buf", "vdd"),
             (2, 0.5, 1, "pd_buf", "pdb_buf", "vdd"), (4, 0.5, 1, "pdb_buf", "pgate", "vdd"),
             (4, 0.5, 1, "pdb_buf", "sgate", "vdd"), (2, 0.5, 1, "start_sense", "start_inj", "vdd"),
             (2, 0.5, 1, "pd_buf", "core_base", "start_inj"), (100, 0.5, 10, "pd_buf", "rail_feed", "vdd")]
     mos_buses(_mos_row(block, 60, 129, misc, "pmosHV", "vdd"), "vdd", lifted=True)
 
-    # pgate mirrors, MP1 and MP2 in the middle
+    # pgate mirrors, MP1 and MP2 in the middle and the odd sizes at the ends
     unit = (28, 1.5, 2, "pgate")
     pgate_row = [(7, 1.5, 1, "pgate", "start_sense", "vdd"), (7, 1.5, 1, "pgate", "lim", "vdd")]
     pgate_row += [unit + ("vb1", "vdd")] * 4 + [unit + ("pgate", "vdd"), unit + ("core_base", "vdd")]
     pgate_row += [unit + ("vb1", "vdd")] * 4 + [(9.3, 1.5, 1, "pgate", "sgate", "vdd")]
     mos_buses(_mos_row(block, 0, 129, pgate_row, "pmosHV", "vdd"), "vdd")
 
-    # sgate mirrors, mirrored about the middle of each row
+    # sgate mirrors, each row symmetric about MD or its middle
     half_a = ["vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2"]
     half_b = ["vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2"]
     for y, drains in ((152, half_a + ["sgate"] + half_a[::-1]), (170, half_b + half_b[::-1])):
         row = _mos_row(block, 0, y, [(48, 0.5, 4, "sgate", net, "vdd") for net in drains], "pmosHV", "vdd")
         mos_buses(row, "vdd")
 
-    # vb2 release capacitor over the sgate mirrors
+    # vb2 capacitor over the sgate mirrors, top plate taken out past the bottom plate
     block.place("cmim", 8, 154, w="30u", l="30u")
     block.box("TopMetal1", 1, 163, 9, 173)
     block.via(3, 168, "Metal4", "TopMetal1", 2, 2)
@@ -582,7 +586,7 @@ def draw_ptat_bias():
     _stack(block, 41, 159.5, "Metal4", "Metal5")
     to_spine("vss", 159.5, 41, "Metal4")
 
-    # spines and ports
+    # spines, RF-side ports on the left edge, supply and pd at the bottom
     bottom = -20
     for k, net in enumerate(("vb1", "vb2", "vb3", "rail", "lim")):
         y = -9 - 2.0 * k
