@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing Huallo, with its cause and the fix
-that went in. Figures are from the schematic.
+that went in. Figures are from the schematic, except in the last part, where
+they come from the extracted core.
 
 Gain stage tank tuned below the band
 ------------------------------------
@@ -191,3 +192,73 @@ With R2 at 129 ohm, Q2's idle collector-base voltage was 0.049 V at the fast
 and hot crossing (ff, bcs, 85 C, 1.425 V), because bcs passives raise Q2's
 current while rppd hardly moves. R2 was cut to about 123 ohm (0.076 V there),
 for 0.01 dB of noise figure at slow_hot.
+
+Failures on the extracted core
+------------------------------
+
+The entries below were met once cb_stage, ce_stage and ptat_bias were drawn.
+Their figures come from signoff sim on the extracted core (C only), at the
+four corners unless a corner is named.
+
+Tank detuned by the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the coils of the schematic (L1 5.3 nH, Le 4 nH) the gain peak moved from
+5.60 to 5.25 GHz at tt and from 5.25 to 5.00 GHz at slow_hot, and the noise
+figure at slow_hot rose from 3.71 to 4.05 dB at 5.85 GHz. The drawn input
+stage puts 18 fF to ground and 9 fF to e on the collector, against the 10 fF
+that the schematic estimated, and the emitter has 22 fF to ground and 11 fF to
+the bypassed base. L1 is now 4.7 nH, which puts the peak back at 5.60 GHz at
+tt. Le stays at 4 nH. At 3.3 nH it resonated the larger emitter capacitance
+better (3.79 dB at slow_hot, S11 -13.3 dB or lower), but the coil's series
+resistance sets Q1's emitter drop at DC, which RE1 in Q1's replica copies, so
+rin at tt fell from 49.72 to 47.92 ohm. With 4 nH the noise figure at
+slow_hot is 3.83 dB.
+
+Slow restart after power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tran bench stopped at slow_hot and slow_cold, because Q1's current had not
+settled 0.35 us after pd was released (it took about 0.4 us at slow_hot). The
+pd input node pdb_weak is pulled up by ML, which gave about 1 uA at 0.5/5, and
+its extracted capacitance is 120 fF, half of it to pd_buf, the output that it
+drives. ML is now 0.5/2.5. The restart takes 0.32 us at the slow corners, and
+the supply current in power-down is 7.9 uA at slow_hot (startup bench, limit
+10 uA).
+
+Core devices over 1.6 V at each start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_cold the delta-VBE devices QB read 1.62 V in the tran bench and QS
+1.60 V, just after each start. The start-up current lifts core_base by
+0.77 V in about 15 ns, and the collector-base capacitance of the 32 units
+plus 44 fF of wiring lifts pgate, which is left floating once the pd
+pull-up MSP lets go, to 70 mV above the supply. A 0.5 pF capacitor from pgate
+to vdd cut this only to 50 mV in a trial. The fix is in the order of events:
+MJA, which lets go of the mirror gates, is now 0.5/2, so pdb_buf rises a few
+nanoseconds later and MSP still holds pgate while core_base rises. QB then
+reads 1.575 V, the supply, at fast_cold in a copy of the startup bench that
+saves the core's nodes.
+
+Bent resistors in LVS
+~~~~~~~~~~~~~~~~~~~~~
+
+LVS measures a bent rppd along its centre line, (b + 1) l + b (2 w + ps),
+while the extracted netlist keeps the PCell's l and b, which the model reads
+as shorter. With seven bends RB2 could not be within 1% on both. RB2, RS2 and
+RB3 now have five, three and one bends, with l chosen between the two, and
+each is within 0.7% of the schematic on both counts.
+
+QA joined in the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The four QA units are drawn as four npn13G2 PCells, but the extracted netlist
+has one npn13g2 with nx=4 in their place, which takes one mismatch draw
+instead of four. Over the same 30 seeds at tt, rin spread from 42.47 to
+54.49 ohm (sigma 3.35 ohm) with Le at 3.3 nH, and from 44.23 to 52.77 ohm
+(sigma 2.08 ohm) once the joined device was split into four again in
+the same netlists, in a trial run outside the benches. The drawn core is not
+at fault, so nothing in it changed.
+The bench rin_units splits the device again before it simulates, and its own
+row holds the same limits as rin.
+

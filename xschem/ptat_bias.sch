@@ -14,7 +14,7 @@ C {opin.sym} -40 -280 0 1 {name=p8 lab=lim}
 C {iopin.sym} -40 -360 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -40 -320 0 1 {name=p7 lab=vss}
 T {Power-down buffer} 120 -530 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=ML w=0.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=ML w=0.5u l=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 -430 220 -460 {lab=vdd}
 C {lab_pin.sym} 220 -460 0 1 {name=l1 lab=vdd}
 N 180 -400 150 -400 {lab=vss}
@@ -23,7 +23,7 @@ N 220 -370 220 -340 {lab=pdb_weak}
 C {lab_pin.sym} 220 -340 0 1 {name=l3 lab=pdb_weak}
 N 220 -400 300 -400 {lab=vdd}
 C {lab_pin.sym} 300 -400 0 1 {name=l4 lab=vdd}
-T {0.5/5: about 1 uA load. A plain
+T {0.5/2.5: about 2 uA load. A plain
 inverter would conduct with pd
 at 1.0 V and vdd at 1.575 V} 140 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -400 0 0 {name=MI w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1540 -340 0 1 {name=l15 lab=vss}
 N 1540 -400 1620 -400 {lab=vss}
 C {lab_pin.sym} 1620 -400 0 1 {name=l16 lab=vss}
 T {1/0.5} 1460 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -400 0 0 {name=MJA w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -400 0 0 {name=MJA w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1980 -430 1980 -460 {lab=vdd}
 C {lab_pin.sym} 1980 -460 0 1 {name=l17 lab=vdd}
 N 1940 -400 1910 -400 {lab=pd_buf}
@@ -67,7 +67,9 @@ N 1980 -370 1980 -340 {lab=pdb_buf}
 C {lab_pin.sym} 1980 -340 0 1 {name=l19 lab=pdb_buf}
 N 1980 -400 2060 -400 {lab=vdd}
 C {lab_pin.sym} 2060 -400 0 1 {name=l20 lab=vdd}
-T {2/0.5} 1900 -320 0 0 0.25 0.25 {}
+T {0.5/2: slow rise, so the
+mirror gates are let go only
+once the core base is up} 1900 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -400 0 0 {name=MJB w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2420 -430 2420 -460 {lab=pdb_buf}
 C {lab_pin.sym} 2420 -460 0 1 {name=l21 lab=pdb_buf}

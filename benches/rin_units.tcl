@@ -1,0 +1,104 @@
+# Q1's 1/gm with every QA unit of the bias core as a device of its own
+#
+# The extraction joins the four single-emitter QA units (collector and base
+# on core_base, emitter on vss) into one npn13g2 with nx=4, which then takes
+# one mismatch draw instead of four. This bench splits that device again and
+# runs the rin deck on the result.
+#
+#   tclsh benches/rin_units.tcl             one run, from signoff (command bench)
+#   tclsh benches/rin_units.tcl split FILE  prints FILE with QA split
+
+set units 4
+set project [pwd]
+
+proc fail {message} {
+    puts stderr "error: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    if {![file readable $path]} {
+        fail "no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# QA inside ptat_bias, in any number of devices, as single-emitter devices
+proc split_units {text} {
+    global units
+    set lines {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "ptat_bias"}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        }
+        if {$inside && [lrange $words 1 5] eq {core_base core_base vss vss npn13g2}} {
+            if {[llength $words] != 7 || ![regexp {^nx=([1-9][0-9]*)$} [lindex $words 6] -> count]} {
+                fail "QA device without a plain emitter count: $line"
+            }
+            incr found $count
+            if {$count == 1} {
+                lappend lines $line
+                continue
+            }
+            set name [lindex [regexp -all -inline {\S+} $line] 0]
+            for {set k 0} {$k < $count} {incr k} {
+                lappend lines "${name}_$k core_base core_base vss vss npn13g2 nx=1"
+            }
+            continue
+        }
+        lappend lines $line
+    }
+    if {$found != $units} {
+        fail "ptat_bias holds $found QA emitters, not $units"
+    }
+    return [join $lines \n]
+}
+
+if {[lindex $argv 0] eq "split"} {
+    if {[llength $argv] != 2} {
+        fail "usage: rin_units.tcl split NETLIST"
+    }
+    puts -nonewline [split_units [read_file [lindex $argv 1]]]
+    exit 0
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set dir $::env(SIGNOFF_DIR)
+
+set channel [open [file join $dir cells_units.spice] w]
+puts $channel [split_units [read_file $::env(SIGNOFF_NETLIST)]]
+close $channel
+
+# The rin deck, with the split cells in place of signoff's
+set deck [read_file [file join $project benches rin.sp]]
+set deck [string map [list {$ROOT} $project] $deck]
+set first [string first \n $deck]
+set deck "[string range $deck 0 $first].include $::env(SIGNOFF_HEADER)\n.include cells_units.spice\n[string range $deck [expr {$first + 1}] end]"
+set channel [open [file join $dir run.sp] w]
+puts -nonewline $channel $deck
+close $channel
+
+cd $dir
+if {[catch {exec ngspice -b run.sp > run.log 2>@1} message]} {
+    fail "ngspice failed in $dir: $message"
+}
+if {[regexp -line {^Error|error:} [read_file run.log]]} {
+    fail "ngspice reported an error in $dir/run.log"
+}
+cd $project
+if {[catch {exec tclsh [file join benches measure rin.tcl] $dir} output]} {
+    fail "rin.tcl: $output"
+}
+puts $output
