@@ -56,7 +56,8 @@ TWOTONE_RUNS := $(CORNERS:%=twotone.%) twotone.fast_cold_low_tones twotone.slow_
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),rf.$(corner) stab.$(corner) rin.$(corner))
 CROSSING_TRAN_RUNS := $(CROSSINGS:%=tran.%)
 RECORD_RUNS := $(RIN_RUNS) $(NOISE_RUNS) $(STARTUP_RUNS) $(TWOTONE_RUNS) $(CROSSING_RUNS) $(CROSSING_TRAN_RUNS)
-EXTRACTED_RUNS := $(CROSSING_RUNS) rin.tt.300 rin_units.tt.300
+EXTRACTED_LONG_RUNS := rin.tt.300 rin_units.tt.300
+EXTRACTED_RUNS := $(CROSSING_RUNS) $(EXTRACTED_LONG_RUNS)
 
 record_lines = $(1:%=build/records/%.line)
 record_netlist = $(if $(findstring --schematic,$(RECORD_FLAGS_$(call record_word,$(1),1))),schematic,extracted core)
@@ -80,7 +81,7 @@ records-file:
 # The crossings' shortest benches and the long rin runs again, once the core is drawn
 records-extracted: netlist gds
 	@$(MAKE) --no-print-directory -j$(RECORD_JOBS) \
-	  $(call record_lines,rin.tt.300 rin_units.tt.300 $(CROSSING_RUNS))
+	  $(call record_lines,$(EXTRACTED_LONG_RUNS) $(CROSSING_RUNS))
 	@$(MAKE) --no-print-directory records-extracted-file
 
 records-extracted-file:

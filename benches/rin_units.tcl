@@ -8,17 +8,14 @@
 #   tclsh benches/rin_units.tcl             one run, from signoff (command bench)
 #   tclsh benches/rin_units.tcl split FILE  prints FILE with QA split
 
+source [file join [file dirname [file normalize [info script]]] measure datafile.tcl]
+
 set units 4
 set project [pwd]
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
 proc read_file {path} {
     if {![file readable $path]} {
-        fail "no file $path"
+        datafile::fail "no file $path"
     }
     set channel [open $path]
     set text [read $channel]
@@ -41,7 +38,7 @@ proc split_units {text} {
         }
         if {$inside && [lrange $words 1 5] eq {core_base core_base vss vss npn13g2}} {
             if {[llength $words] != 7 || ![regexp {^nx=([1-9][0-9]*)$} [lindex $words 6] -> count]} {
-                fail "QA device without a plain emitter count: $line"
+                datafile::fail "QA device without a plain emitter count: $line"
             }
             incr found $count
             if {$count == 1} {
@@ -57,14 +54,14 @@ proc split_units {text} {
         lappend lines $line
     }
     if {$found != $units} {
-        fail "ptat_bias holds $found QA emitters, not $units"
+        datafile::fail "ptat_bias holds $found QA emitters, not $units"
     }
     return [join $lines \n]
 }
 
 if {[lindex $argv 0] eq "split"} {
     if {[llength $argv] != 2} {
-        fail "usage: rin_units.tcl split NETLIST"
+        datafile::fail "usage: rin_units.tcl split NETLIST"
     }
     puts -nonewline [split_units [read_file [lindex $argv 1]]]
     exit 0
@@ -72,7 +69,7 @@ if {[lindex $argv 0] eq "split"} {
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
+        datafile::fail "$name is not set"
     }
 }
 set dir $::env(SIGNOFF_DIR)
@@ -92,13 +89,13 @@ close $channel
 
 cd $dir
 if {[catch {exec ngspice -b run.sp > run.log 2>@1} message]} {
-    fail "ngspice failed in $dir: $message"
+    datafile::fail "ngspice failed in $dir: $message"
 }
 if {[regexp -line {^Error|error:} [read_file run.log]]} {
-    fail "ngspice reported an error in $dir/run.log"
+    datafile::fail "ngspice reported an error in $dir/run.log"
 }
 cd $project
 if {[catch {exec tclsh [file join benches measure rin.tcl] $dir} output]} {
-    fail "rin.tcl: $output"
+    datafile::fail "rin.tcl: $output"
 }
 puts $output

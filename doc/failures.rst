@@ -262,3 +262,11 @@ at fault, so nothing in it changed.
 The bench rin_units splits the device again before it simulates, and its own
 row holds the same limits as rin.
 
+Strap short of a large MIM's top plate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first strap to CB in cb_stage stopped at the MIM's edge and failed
+TM1.b and LVS, because the cmim PCell insets its TopMetal1 plate by 0.45 um
+from 45 um upwards (0.02 um at 5 um). The strap now runs 0.9 um into the
+plate. In ptat_bias, abutting ptap1 strips failed Cnt.b at their corners, so
+the substrate rings and tap rows are drawn from Activ, pSD, Cont and Metal1.

@@ -8,22 +8,19 @@
 # to other nets, then a last line with the sums, where every extracted
 # capacitor counts once.
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] .. benches measure datafile.tcl]
 
 # Value with an optional SPICE scale letter, in fF
 proc femtofarads {value where} {
     set scales {f 1e-15 p 1e-12 n 1e-9 a 1e-18 u 1e-6}
     if {![regexp -nocase {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)([fpnau]?)$} \
             $value -> number - - scale]} {
-        fail "$where: capacitance '$value' is not a number"
+        datafile::fail "$where: capacitance '$value' is not a number"
     }
     set factor [expr {$scale eq "" ? 1.0 : [dict get $scales [string tolower $scale]]}]
     set farads [expr {$number * $factor}]
     if {!($farads >= 0)} {
-        fail "$where: negative capacitance $value"
+        datafile::fail "$where: negative capacitance $value"
     }
     return [expr {$farads * 1e15}]
 }
@@ -38,7 +35,7 @@ proc value_of {values key} {
 # Capacitors of one netlist whose name matches the pattern
 proc capacitors {path pattern} {
     if {![file readable $path]} {
-        fail "no netlist $path"
+        datafile::fail "no netlist $path"
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
@@ -58,10 +55,10 @@ proc capacitors {path pattern} {
             continue
         }
         if {![string match $pattern $name]} {
-            fail "$path:$number: capacitor $name is neither a wire load nor extracted wiring"
+            datafile::fail "$path:$number: capacitor $name is neither a wire load nor extracted wiring"
         }
         if {[llength $words] < 4} {
-            fail "$path:$number: capacitor line has no value: $line"
+            datafile::fail "$path:$number: capacitor line has no value: $line"
         }
         lassign $words - first second value
         lappend found $first $second [femtofarads $value "$path:$number"]
@@ -71,7 +68,7 @@ proc capacitors {path pattern} {
 
 lassign $argv schematic extracted ground
 if {[llength $argv] < 2 || [llength $argv] > 3} {
-    fail "usage: wiring.tcl SCHEMATIC EXTRACTED \[GROUND\]"
+    datafile::fail "usage: wiring.tcl SCHEMATIC EXTRACTED \[GROUND\]"
 }
 if {$ground eq ""} {
     set ground vss
@@ -80,7 +77,7 @@ if {$ground eq ""} {
 set estimated {}
 foreach {first second value} [capacitors $schematic CW*] {
     if {$second ne $ground} {
-        fail "$schematic: wire load on $first goes to $second, not $ground"
+        datafile::fail "$schematic: wire load on $first goes to $second, not $ground"
     }
     dict set estimated $first [expr {[value_of $estimated $first] + $value}]
 }
@@ -101,7 +98,7 @@ foreach {first second value} [capacitors $extracted Cw*] {
     }
 }
 if {[dict size $total] == 0} {
-    fail "$extracted holds no extracted wiring"
+    datafile::fail "$extracted holds no extracted wiring"
 }
 
 set estimated_sum 0.0
