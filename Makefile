@@ -126,13 +126,13 @@ wiring: netlist gds
 	done
 
 layout-png: $(LAYOUTS)
-	klayout -zz -r layout/huallo_core.py -rd out=build/gds -rd picture=doc/layout.png
+	klayout -zz -r layout/picture.py -rd out=build/gds -rd cells="$(DRAWN)" -rd picture=doc/layout.png
 
-# One run of the floor plan script draws all three blocks
-$(LAYOUTS) &: layout/huallo_core.py
+# One script a block, with the shared helpers in layout/common.py
+build/gds/%.gds: layout/%.py layout/common.py
 	@mkdir -p build/gds
-	klayout -zz -r layout/huallo_core.py -rd out=build/gds
-	@for gds in $(LAYOUTS); do test -s $$gds || exit 1; done
+	klayout -zz -r layout/$*.py -rd out=build/gds
+	@test -s $@
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/netlist/%.spice: xschem/%.sch xschem/%.sym

@@ -1,0 +1,147 @@
+# ce_stage: Q2 as two mirrored rows of seven, tap capacitors, RE, RD and R2
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+from common import *  # noqa: E402,F401,F403
+
+
+CE_PITCH = 5.8
+CE_ROW = 3.33
+CE_COLUMNS = [(index - 3) * CE_PITCH for index in range(7)]
+
+
+def _ce_stack(block, x, y, top, columns, rows, width, height, bottom="Metal1"):
+    """Vias from bottom to top at (x, y), with a pad of width x height on every metal between."""
+    via_above = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+    first, last = METALS.index(bottom), METALS.index(top)
+    for metal in METALS[first:last]:
+        cuts(block, via_above[metal], x, y, columns, rows)
+    for metal in METALS[first + 1:last]:
+        block.box(metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def draw():
+    block = Block("ce_stage")
+    left, right, bottom, top = -34.0, 22.5, -18.0, 11.0
+    first, last = CE_COLUMNS[0], CE_COLUMNS[-1]
+
+    # Q2 array, two mirrored rows of seven
+    # Neighbouring units share their substrate ring, which sets the 5.8 um pitch.
+    for side in (1, -1):
+        def span(layer, x1, d1, x2, d2):
+            block.box(layer, x1, side * d1, x2, side * d2)
+
+        for x in CE_COLUMNS:
+            block.place("npn13G2", x, side * CE_ROW, 0, side > 0, Nx=1)
+            cuts(block, "Via2", x, side * 3.34, 4, 3)
+            cuts(block, "Via3", x, side * 3.34, 4, 3)
+
+            # Collector and base go up only after a Metal1 run away from the emitter pad,
+            # to keep the upper straps clear of the emitter.
+            span("Metal1", x - 0.925, 0.9, x + 0.925, 2.32)
+            for d in (1.1, 1.51):
+                cuts(block, "Via1", x, side * d, 4, 1)
+            span("Metal1", x - 0.975, 4.35, x + 0.975, 5.5)
+            cuts(block, "Via1", x, side * 5.2, 4, 1)
+
+        # emitter and base straps
+        span("Metal3", first - 0.925, 2.45, last + 0.925, 4.6)
+        span("Metal4", first - 0.925, 2.45, last + 0.925, 4.6)
+        span("Metal2", first - 0.975, 4.85, last + 0.975, 5.5)
+        _ce_stack(block, 0, side * 5.175, "Metal5", 3, 1, 1.4, 0.65, bottom="Metal2")
+
+        # base arm from CS
+        span("Metal5", -24.5, 4.85, 0.7, 5.5)
+
+    # collector plate between the rows
+    block.box("Metal2", first - 0.925, -1.7, last + 0.925, 1.7)
+    _ce_stack(block, 0, 0, "Metal5", 3, 3, 1.4, 1.4, bottom="Metal2")
+    block.box("Metal5", -0.7, -0.8, right, 0.8)
+
+    # substrate ties on the outer ring
+    block.place("ptap1", -20.55, 5.96, w="41.1u", l="0.5u")
+    block.place("ptap1", -20.55, -6.46, w="41.1u", l="0.5u")
+    block.place("ptap1", -20.55, -5.9, w="0.5u", l="11.8u")
+    block.place("ptap1", 20.05, -5.9, w="0.5u", l="11.8u")
+    for x in (-20.55, 20.05):
+        block.box("Metal1", x, -6.46, x + 0.5, 6.46)
+
+    # emitter bars, joined above RE
+    # They are widened between the rows so that the upper row sees almost no extra drop.
+    for x in (-2.9, 2.9):
+        for metal in ("Metal3", "Metal4"):
+            block.box(metal, x - 1.25, -2.45, x + 1.25, 2.45)
+        block.box("Metal4", x - 0.75, -9.2, x + 0.75, -2.45)
+    block.box("Metal4", -3.65, -9.2, 3.65, -7.8)
+
+    # RE below the array
+    block.place("rsil", -1.0, -10.9, w="2u", l="2.2u", b=0)
+    _ce_stack(block, 0, -8.5, "Metal4", 4, 1, 1.8, 0.5)
+    _ce_stack(block, 0, -11.1, "Metal3", 4, 1, 1.8, 0.5)
+
+    # e to its pin and to RD
+    block.box("Metal3", -0.75, bottom, 0.75, -10.85)
+    block.box("Metal3", -0.75, -17.4, 22.4, -15.8)
+
+    # RD along the bottom edge
+    block.place("rsil", 21.9, -17.6, 90, w="2u", l="55u", b=0)
+    _ce_stack(block, 22.1, -16.6, "Metal3", 1, 4, 0.42, 1.6)
+    _ce_stack(block, -33.3, -16.6, "Metal5", 1, 4, 0.42, 1.6)
+
+    # R2 above the end of the array
+    block.place("rppd", 17.0, 7.6, w="4.8u", l="2u", b=0)
+    _ce_stack(block, 19.4, 7.32, "Metal5", 10, 1, 4.76, 0.3)
+    block.box("Metal5", 17.02, 7.17, right, 7.47)
+    block.box("Metal5", 21.0, -0.8, right, 7.47)
+    cuts(block, "Via1", 19.4, 9.88, 10, 1)
+    cuts(block, "Via2", 19.4, 9.88, 10, 1)
+    block.box("Metal2", 17.02, 9.73, 21.78, 10.03)
+
+    # CS at the input edge
+    block.place("cmim", -33.4, -4.5, w="9u", l="9u")
+    block.box("TopMetal1", left, -1.5, -31.3, 1.5)
+    block.box("Metal5", left, 5.1, -30.0, 10.9)
+
+    # CP above CS
+    # Its top plate drops to the base tab outside both MIM areas, because a TopVia1
+    # over a MIM would short the plates.
+    block.place("cmim", -28.4, 6.2, w="3u", l="3u")
+    block.box("TopMetal1", -33.7, 6.44, -28.16, 8.96)
+    for x in (-33.07, -32.23, -31.39):
+        cuts(block, "TopVia1", x, 7.7, 1, 2, 0.42, 0.42)
+
+    # RB along the top edge
+    block.place("rppd", -0.9, 10.2, 90, w="0.5u", l="32u", b=0)
+    _ce_stack(block, -33.18, 10.45, "Metal5", 1, 1, 0.42, 0.42)
+    _ce_stack(block, -0.62, 10.45, "Metal3", 1, 1, 0.42, 0.42)
+
+    # CD below CS
+    block.place("cmim", -33.4, -14.4, w="8u", l="8u")
+    block.box("TopMetal1", -33.18, bottom, -30.9, -14.0)
+    block.box("Metal5", left, bottom, -31.0, -15.3)
+    for x in (-32.55, -31.71):
+        cuts(block, "TopVia1", x, -16.67, 1, 2, 0.42, 0.42)
+
+    # vss bus beside the caps
+    block.place("ptap1", -22.6, -15.0, w="1u", l="24.6u")
+    block.box("Metal1", -22.6, -15.0, -21.6, 9.6)
+    for y in (-2.5, 2.5):
+        block.box("Metal1", -22.6, y - 0.5, -20.05, y + 0.5)
+    block.box("Metal5", -24.8, 6.2, -21.6, 9.2)
+    block.box("Metal5", -24.8, -12.0, -21.6, -9.0)
+    for y in (7.7, -10.5):
+        _ce_stack(block, -22.1, y, "Metal5", 2, 2, 1.0, 1.0)
+
+    # ports
+    block.pin("in", "TopMetal1", left, -1.5, -31.3, 1.5)
+    block.pin("out", "Metal5", 21.0, -0.8, right, 0.8)
+    block.pin("lp", "Metal3", 17.02, 9.73, 21.78, top)
+    block.pin("e", "Metal3", -0.75, bottom, 0.75, bottom + 1.2)
+    block.pin("vb", "Metal3", -1.12, 10.0, -0.12, top)
+    block.pin("vss", "Metal5", left, -12.0, left + 1.0, -9.0)
+    return block
+
+
+
+write(draw(), globals())

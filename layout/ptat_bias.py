@@ -1,0 +1,422 @@
+# ptat_bias: delta-VBE core and slave, replicas, mirrors, limiter reference and rail clamp
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+from common import *  # noqa: E402,F401,F403
+
+
+NPN_PITCH_X = 5.8
+NPN_PITCH_Y = 6.21
+
+
+
+def _bus_levels(spans):
+    """Packs bus spans {net: (x1, x2)} into levels, spans on one level at least 2 um apart."""
+    levels = []
+    placed = {}
+    for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, level in enumerate(levels):
+            if all(x1 > b + 2 or x2 < a - 2 for a, b in level):
+                level.append((x1, x2))
+                placed[net] = index
+                break
+        else:
+            levels.append([(x1, x2)])
+            placed[net] = len(levels) - 1
+    return placed
+
+
+def _npn_array(block, x0, y0, rows, bus_side="top"):
+    """Single-emitter npn13G2 units on a shared-ring grid, rows bottom up, each unit (c, b, e).
+
+    Each column has Metal3 tracks for the nets of its units, ending on Metal4 buses above or below.
+    """
+    columns = len(rows[0])
+    slots = {"c": (-1.8, 1.8), "b": (-1.2, 1.2), "e": (-0.45, 0.45)}
+    offsets = {"c": 1.13, "b": -1.15, "e": 0.0}
+    tracks = {}
+    for i in range(columns):
+        xc = x0 + NPN_PITCH_X * i
+        used = {"c": [], "b": [], "e": []}
+        for j, row in enumerate(rows):
+            yc = y0 + NPN_PITCH_Y * j
+            block.place("npn13G2", xc, yc, Nx=1)
+            nets = dict(zip("cbe", row[i]))
+            for terminal in "cbe":
+                net = nets[terminal]
+                if net not in used[terminal]:
+                    used[terminal].append(net)
+                x = xc + slots[terminal][used[terminal].index(net)]
+                y = yc + offsets[terminal]
+                cut(block, "Via2", x, y, pads=(False, True))
+                low, high = tracks.get((x, net), (y, y))
+                tracks[(x, net)] = (min(low, y), max(high, y))
+
+            # collector and base onto Metal2
+            cut(block, "Via1", xc, yc + 1.13, pads=(False, False))
+            cut(block, "Via1", xc, yc - 1.15, pads=(False, False))
+            block.box("Metal2", xc - 2.0, yc + 1.01, xc + 2.0, yc + 1.25)
+            left = xc - 1.45
+            right = xc + 1.45
+            if i + 1 < columns and row[i + 1][1] == row[i][1]:
+                right = xc + NPN_PITCH_X - 1.45
+            block.box("Metal2", left, yc - 1.26, right, yc - 1.04)
+
+    # buses on Metal4
+    spans = {}
+    for (x, net) in tracks:
+        a, b = spans.get(net, (x, x))
+        spans[net] = (min(a, x), max(b, x))
+    placed = _bus_levels(spans)
+    top_edge = y0 + NPN_PITCH_Y * (len(rows) - 1) + 3.78
+    bottom_edge = y0 - 3.33
+    buses = {}
+    for net, level in placed.items():
+        if bus_side == "top":
+            y = top_edge + 1.6 + 1.2 * level
+        else:
+            y = bottom_edge - 1.6 - 1.2 * level
+        x1, x2 = spans[net]
+        line(block, "Metal4", x1 - 0.3, y, x2 + 0.3, y, 0.6)
+        buses[net] = (y, x1 - 0.3, x2 + 0.3)
+    for (x, net), (low, high) in tracks.items():
+        y = buses[net][0]
+        line(block, "Metal3", x, min(low, y) - 0.1, x, max(high, y) + 0.1, 0.3)
+        cut(block, "Via3", x, y, pads=(False, False))
+    outline = (x0 - 3.35, bottom_edge, x0 + NPN_PITCH_X * (columns - 1) + 3.35, top_edge)
+    return buses, outline
+
+
+def _mos_row(block, x, y, devices, kind, tie, gap=0.6):
+    """HV MOS devices side by side, each (w, l, ng, gate, drain, source), Activ bottoms at y.
+
+    Gate buses run below the devices and above the tap row, drain buses above the devices.
+    """
+    placed = []
+    cursor = x
+    for w, l, ng, gate, drain, source in devices:
+        block.place(kind, cursor, y, w=f"{w}u", l=f"{l}u", ng=ng)
+        placed.append((cursor, w, l, ng, gate, drain, source))
+        cursor += ng * (l + 0.38) + 0.30 + gap
+    right = cursor - gap
+    top = y + max(w / ng for _, w, _, ng, *_ in placed)
+
+    gate_nets = list(dict.fromkeys(gate for *_, gate, _, _ in placed))
+    up_nets = list(dict.fromkeys(net for *_, drain, source in placed
+                                 for net in (drain, source) if net != tie))
+    gate_y = {net: y - 1.3 - 0.8 * k for k, net in enumerate(gate_nets)}
+    up_y = {net: top + 0.9 + 0.8 * k for k, net in enumerate(up_nets)}
+    tap_y = y - 1.3 - 0.8 * len(gate_nets) - 0.3
+
+    for x0, w, l, ng, gate, drain, source in placed:
+        pitch = l + 0.38
+
+        # gate strap and contacts
+        block.box("GatPoly", x0 + 0.34, y - 0.75, x0 + 0.34 + (ng - 1) * pitch + l, y - 0.18)
+        for finger in range(ng):
+            gx = x0 + 0.34 + finger * pitch + l / 2
+            block.box("Cont", gx - 0.08, y - 0.63, gx + 0.08, y - 0.47)
+            block.box("Metal1", gx - 0.08, gate_y[gate], gx + 0.08, y - 0.42)
+            cut(block, "Via1", gx, gate_y[gate])
+
+        # source and drain strips
+        for strip in range(ng + 1):
+            sx = x0 + 0.15 + strip * pitch
+            net = source if strip % 2 == 0 else drain
+            if net == tie:
+                block.box("Metal1", sx - 0.08, tap_y, sx + 0.08, y + 0.2)
+            else:
+                block.box("Metal1", sx - 0.08, y + w / ng - 0.2, sx + 0.08, up_y[net])
+                cut(block, "Via1", sx, up_y[net])
+
+    for net_y in list(gate_y.values()) + list(up_y.values()):
+        line(block, "Metal2", x - 0.5, net_y, right + 0.5, net_y, 0.3)
+
+    # tap row and wells
+    block.box("Activ", x - 0.5, tap_y - 0.4, right + 0.5, tap_y + 0.4)
+    if kind == "pmosHV":
+        block.box("NWell", x - 0.9, tap_y - 0.7, right + 0.9, top + 0.7)
+        block.box("pSD", x - 0.4, y - 0.4, right + 0.4, top + 0.4)
+    else:
+        block.box("pSD", x - 0.7, tap_y - 0.6, right + 0.7, tap_y + 0.6)
+    line(block, "Metal1", x - 0.3, tap_y, right + 0.3, tap_y, 0.5)
+    for k in range(int((right - x + 0.4) / 0.5)):
+        block.box("Cont", x - 0.13 + 0.5 * k, tap_y - 0.08, x + 0.03 + 0.5 * k, tap_y + 0.08)
+    raw(block, (44, 0), x - 0.62, y - 0.8, right + 0.62, top + 0.62)
+    return {"gate": gate_y, "up": up_y, "x1": x - 0.5, "tap": tap_y}
+
+
+def _npn_block(block, x0, y0, columns, rows, nx, base_net, emitter_net):
+    """npn13G2 units of one size on a shared-ring grid, each with its collector tied to its base.
+
+    Metal1 bars at both ends of a column join the collector and base strips of every row, and
+    Metal3 lines over the emitters join them.  Returns the Metal3 points of both nets at the top.
+    """
+    last = (nx - 1) * 1.85
+    pitch_x = last + 6.3 - 0.5
+    top = y0 + NPN_PITCH_Y * (rows - 1)
+    points = {base_net: [], emitter_net: []}
+    for i in range(columns):
+        xc = x0 + pitch_x * i
+        for j in range(rows):
+            block.place("npn13G2", xc, y0 + NPN_PITCH_Y * j, Nx=nx)
+            for k in range(nx - 1):
+                cut(block, "Via2", xc + 1.85 * k + 0.925, y0 + NPN_PITCH_Y * j, pads=(False, False))
+        for bar in (xc - 0.725, xc + last + 0.725):
+            block.box("Metal1", bar - 0.175, y0 - 1.26, bar + 0.175, top + 2.4)
+            stack(block, bar, top + 2.2, "Metal1", "Metal3")
+            points[base_net].append((bar, top + 2.2))
+        for k in range(nx - 1):
+            x = xc + 1.85 * k + 0.925
+            block.box("Metal3", x - 0.3, y0 - 0.3, x + 0.3, top + 0.3)
+            points[emitter_net].append((x, top))
+    outline = (x0 - 3.35, y0 - 3.33, x0 + pitch_x * (columns - 1) + last + 3.35, top + 3.78)
+    return points, outline
+
+
+
+def draw():
+    block = Block("ptat_bias")
+    spine_nets = ["pgate", "sgate", "core_base", "vb1", "vb2", "vb3", "lim", "rail", "start_sense",
+                  "pd_buf", "pdb_buf", "pdb_weak", "pd", "vb2_off", "rail_feed"]
+    spine = {"vss": -7.0, "vdd": -10.0}
+    spine.update({net: -12.5 - 1.2 * k for k, net in enumerate(spine_nets)})
+    left_edge = min(spine.values()) - 1.5
+    reach = {net: [] for net in spine}
+
+    def to_spine(net, y, x, layer):
+        via = {"Metal2": "Via2", "Metal4": "Via3"}[layer]
+        reach[net].append(y)
+        line(block, layer, spine[net], y, x, y, 0.3 if layer == "Metal2" else 0.6)
+        cut(block, via, spine[net], y)
+
+    def tie(net, y, x):
+        reach[net].append(y)
+        line(block, "Metal1", spine[net], y, x, y, 0.5)
+        stack(block, spine[net], y, "Metal1", "Metal3")
+
+    def rise(x, y1, y2):
+        line(block, "Metal3", x, y1, x, y2, 0.3)
+
+    def mos_buses(row, supply, lifted=False):
+        """Takes a MOS row's buses to the spines, over a neighbouring group on Metal4 if lifted."""
+        nets = [(net, y) for net, y in list(row["gate"].items()) + list(row["up"].items()) if net in spine]
+        if not lifted:
+            for net, y in nets:
+                to_spine(net, y, row["x1"], "Metal2")
+            tie(supply, row["tap"], row["x1"])
+            return
+        x = row["x1"] - 1.0
+        for net, y in nets:
+            line(block, "Metal2", x, y, row["x1"], y, 0.3)
+            stack(block, x, y, "Metal2", "Metal4")
+            reach[net].append(y)
+            line(block, "Metal4", spine[net], y, x, y, 0.4)
+            cut(block, "Via3", spine[net], y)
+        line(block, "Metal1", x, row["tap"], row["x1"], row["tap"], 0.5)
+        stack(block, x, row["tap"], "Metal1", "Metal4")
+        reach[supply].append(row["tap"])
+        line(block, "Metal4", spine[supply], row["tap"], x, row["tap"], 0.4)
+        cut(block, "Via3", spine[supply], row["tap"])
+
+    # limiter reference at the bottom, next to its lim and rail ports
+    qm_points, qm_outline = _npn_block(block, 0, 0, 4, 4, 10, "lim", "rail")
+    ring = ptap_ring(block, *qm_outline)
+    tie("vss", 0, ring[0] + 0.4)
+    rail_y = ring[3] + 1.5
+    lim_y = ring[3] + 2.7
+    for net, bus_y in (("rail", rail_y), ("lim", lim_y)):
+        for x, y in qm_points[net]:
+            rise(x, y, bus_y)
+            cut(block, "Via3", x, bus_y, pads=(False, False))
+        to_spine(net, bus_y, max(x for x, _ in qm_points[net]) + 0.3, "Metal4")
+
+    # rail clamp
+    qc_points, qc_outline = _npn_block(block, 104, 0, 1, 1, 4, "clamp", "vss")
+    qc_ring = ptap_ring(block, *qc_outline)
+    line(block, "Metal1", ring[2] - 0.4, 0, qc_ring[0] + 0.4, 0, 0.5)
+    for x, y in qc_points["vss"]:
+        rise(x, y, rail_y - 1.2)
+    line(block, "Metal4", qc_ring[0] + 0.4, rail_y - 1.2, qc_points["vss"][-1][0] + 0.3, rail_y - 1.2, 0.6)
+    for x, y in qc_points["vss"]:
+        cut(block, "Via3", x, rail_y - 1.2, pads=(False, False))
+    stack(block, qc_ring[0] + 0.4, rail_y - 1.2, "Metal1", "Metal4")
+    block.box("Metal1", qc_ring[0] + 0.15, 0, qc_ring[0] + 0.65, rail_y - 1.2)
+
+    # RL and RF beside the clamp
+    rl_clamp, rl_rail = res(block, "rsil", 118, -6, 2, 17)
+    rf_feed, rf_rail = res(block, "rppd", 124, -6, 4, 10.75)
+    for x, y in qc_points["clamp"]:
+        rise(x, y, lim_y + 1.2)
+        cut(block, "Via3", x, lim_y + 1.2, pads=(False, False))
+    line(block, "Metal4", qc_points["clamp"][0][0] - 0.3, lim_y + 1.2, rl_clamp[0] + 2.5, lim_y + 1.2, 0.6)
+    line(block, "Metal2", rl_clamp[0], rl_clamp[1], rl_clamp[0] + 2.5, rl_clamp[1], 0.4)
+    stack(block, rl_clamp[0] + 2.5, rl_clamp[1], "Metal2", "Metal3")
+    rise(rl_clamp[0] + 2.5, rl_clamp[1], lim_y + 1.2)
+    cut(block, "Via3", rl_clamp[0] + 2.5, lim_y + 1.2, pads=(False, False))
+    line(block, "Metal4", qm_points["rail"][-1][0], rail_y, rf_rail[0], rail_y, 0.6)
+    for x, y in (rl_rail, rf_rail):
+        stack(block, x, y, "Metal2", "Metal3")
+        rise(x, y, rail_y)
+        cut(block, "Via3", x, rail_y, pads=(False, False))
+    rf_y = lim_y + 2.4
+    line(block, "Metal2", rf_feed[0], rf_feed[1], rf_feed[0] + 3.0, rf_feed[1], 0.4)
+    stack(block, rf_feed[0] + 3.0, rf_feed[1], "Metal2", "Metal3")
+    rise(rf_feed[0] + 3.0, rf_feed[1], rf_y)
+    cut(block, "Via3", rf_feed[0] + 3.0, rf_y, pads=(False, False))
+    to_spine("rail_feed", rf_y, rf_feed[0] + 3.3, "Metal4")
+
+    # power-down and start-up nmos, beside the replica resistors
+    nmos = [(1, 0.5, 1, "pd", "pdb_weak", "vss"), (1, 0.5, 1, "pdb_weak", "pd_buf", "vss"),
+            (1, 0.5, 1, "pd_buf", "pdb_buf", "vss"), (10, 0.5, 1, "pd_buf", "vb1", "vss"),
+            (1, 0.5, 1, "pd_buf", "vb2_off", "vss"), (1, 0.5, 1, "pd_buf", "vb3", "vss"),
+            (1, 0.5, 1, "pd_buf", "core_base", "vss"), (0.5, 20, 1, "vdd", "start_sense", "vss")]
+    mos_buses(_mos_row(block, 92, 41, nmos, "nmosHV", "vss"), "vss", lifted=True)
+
+    # replica resistors under their replicas' buses
+    base = 35
+    vss_y, off_y, vb2_y, vb3_y = base - 1.5, base - 2.7, base - 3.9, base - 5.1
+    rises = []
+    rb1 = res(block, "rppd", 10, base, 0.5, 15.46)
+    re1 = res(block, "rsil", 17, base, 2, 14.66)
+
+    # Bent rppd lengths split the difference between Magic's centre-line length, which LVS
+    # compares, and the model's shorter bends, so that both stay within 1% of the schematic.
+    rs2 = res(block, "rppd", 52, base, 0.5, 24.285, 3)
+    rb2 = res(block, "rppd", 56, base, 0.5, 36.54, 5)
+    re2 = res(block, "rsil", 64, base, 2, 35.6)
+    rb3 = res(block, "rppd", 72.8, base, 0.5, 23.015, 1)
+    re3 = res(block, "rppd", 80, base, 2, 13.66)
+
+    # rises to the replica buses between npn columns, clear of the tracks
+    for (x, y), gap_x, net in ((rb1[1], 8.7, "vb1"), (rb1[0], 14.5, "rep1_b"), (re1[1], 20.3, "rep1_e"),
+                               (rs2[1], 55.1, "vb2"), (rb2[0], 55.1, "vb2"), (rb2[1], 60.9, "rep2_b"),
+                               (re2[1], 66.7, "rep2_e"), (rb3[0], 72.5, "vb3"), (rb3[1], 78.3, "rep3_b"),
+                               (re3[1], 84.1, "rep3_e")):
+        line(block, "Metal2", x, y, gap_x, y, 0.4)
+        rises.append((gap_x, y, net))
+
+    # vss, vb2_off, vb2 and vb3 below the band
+    for x, y in (re1[0], re2[0], re3[0]):
+        stack(block, x, y, "Metal2", "Metal3")
+        rise(x, y, vss_y)
+        cut(block, "Via3", x, vss_y, pads=(False, False))
+    to_spine("vss", vss_y, 81.3, "Metal4")
+    stack(block, rs2[0][0], rs2[0][1], "Metal2", "Metal3")
+    rise(rs2[0][0], rs2[0][1], off_y)
+    cut(block, "Via3", rs2[0][0], off_y, pads=(False, False))
+    to_spine("vb2_off", off_y, rs2[0][0] + 0.3, "Metal4")
+    for x, y, net in rises:
+        stack(block, x, y, "Metal2", "Metal3")
+    for gap_x, low_y, net, net_y in ((55.1, rs2[1][1], "vb2", vb2_y), (72.5, rb3[0][1], "vb3", vb3_y)):
+        rise(gap_x, low_y, net_y)
+        cut(block, "Via3", gap_x, net_y, pads=(False, False))
+        to_spine(net, net_y, gap_x + 0.3, "Metal4")
+
+    # replicas at their stages' unit size, Q1's right under the core
+    d, r1, r2, r3 = (("vss",) * 3, ("vb1", "rep1_b", "rep1_e"), ("vb2", "rep2_b", "rep2_e"),
+                     ("vb3", "rep3_b", "rep3_e"))
+    buses, outline = _npn_array(block, 0, 81, [[d] + [r1] * 8 + [d, r2, r2, d, r3, d]], "bottom")
+    ring = ptap_ring(block, *outline)
+    tie("vss", outline[1] + 3, ring[0] + 0.4)
+
+    # Q2's and Q3's buses widened to reach three gaps between columns each
+    for net in ("vb2", "rep2_b", "rep2_e"):
+        line(block, "Metal4", 50.5, buses[net][0], 70, buses[net][0], 0.6)
+    for net in ("vb3", "rep3_b", "rep3_e"):
+        line(block, "Metal4", 72.2, buses[net][0], 85, buses[net][0], 0.6)
+    for x, y, net in rises:
+        rise(x, y, buses[net][0])
+        cut(block, "Via3", x, buses[net][0], pads=(False, False))
+    for net in ("vss", "vb1"):
+        to_spine(net, buses[net][0], buses[net][1], "Metal4")
+
+    # delta-VBE core and slave in one common-centroid array, QA in the middle column.
+    # Dummy columns close both ends, and every device has half its units in the outer rows.
+    core = [["D"] + ["B" if (i + j) % 2 else "S" for i in range(8)] + ["A"]
+            + ["B" if (i + j) % 2 else "S" for i in range(8)][::-1] + ["D"] for j in range(4)]
+    kinds = {"D": ("vss", "vss", "vss"), "A": ("core_base", "core_base", "vss"),
+             "B": ("pgate", "core_base", "core_emit"), "S": ("sgate", "core_base", "slave_emit")}
+    buses, outline = _npn_array(block, 0, 91, [[kinds[k] for k in row] for row in core])
+    ring = ptap_ring(block, *outline)
+    tie("vss", outline[1] + 3, ring[0] + 0.4)
+    for net in ("vss", "sgate", "core_base", "pgate"):
+        to_spine(net, buses[net][0], buses[net][1], "Metal4")
+
+    # R_ptat segments side by side at the core_emit end of the core
+    rpp1 = res(block, "rppd", 114, 97, 2, 3.525)
+    rpp0 = res(block, "rppd", 117, 97, 2, 3.525)
+    rph1 = res(block, "rhigh", 120, 97, 4, 3.23)
+    rph0 = res(block, "rhigh", 125, 97, 4, 3.23)
+    for first, second in ((rpp1[0], rpp0[0]), (rpp0[1], rph1[1]), (rph1[0], rph0[0])):
+        line(block, "Metal2", first[0], first[1], second[0], first[1], 0.4)
+        line(block, "Metal2", second[0], first[1], second[0], second[1], 0.4)
+    emit_y = buses["core_emit"][0]
+    line(block, "Metal4", buses["core_emit"][2], emit_y, rpp1[1][0], emit_y, 0.6)
+    stack(block, rpp1[1][0], rpp1[1][1], "Metal2", "Metal3")
+    rise(rpp1[1][0], rpp1[1][1], emit_y)
+    cut(block, "Via3", rpp1[1][0], emit_y, pads=(False, False))
+    stack(block, rph0[1][0], rph0[1][1], "Metal2", "Metal4")
+    to_spine("vss", rph0[1][1], rph0[1][0], "Metal4")
+
+    # slave emitter resistor up the right edge
+    rs = res(block, "rsil", 136, 50, 0.5, 138)
+    slave_y = buses["slave_emit"][0]
+    line(block, "Metal4", buses["slave_emit"][2], slave_y, 137.5, slave_y, 0.6)
+    line(block, "Metal2", rs[0][0], rs[0][1], 137.5, rs[0][1], 0.4)
+    stack(block, 137.5, rs[0][1], "Metal2", "Metal3")
+    rise(137.5, rs[0][1], slave_y)
+    cut(block, "Via3", 137.5, slave_y, pads=(False, False))
+    stack(block, rs[1][0], rs[1][1], "Metal2", "Metal4")
+    to_spine("vss", rs[1][1], rs[1][0], "Metal4")
+
+    # power-down switches, start-up and rail feed, beside the pgate mirrors
+    misc = [(0.5, 2.5, 1, "vss", "pdb_weak", "vdd"), (2, 0.5, 1, "pdb_weak", "pd_buf", "vdd"),
+            (0.5, 2, 1, "pd_buf", "pdb_buf", "vdd"), (4, 0.5, 1, "pdb_buf", "pgate", "vdd"),
+            (4, 0.5, 1, "pdb_buf", "sgate", "vdd"), (2, 0.5, 1, "start_sense", "start_inj", "vdd"),
+            (2, 0.5, 1, "pd_buf", "core_base", "start_inj"), (100, 0.5, 10, "pd_buf", "rail_feed", "vdd")]
+    mos_buses(_mos_row(block, 60, 129, misc, "pmosHV", "vdd"), "vdd", lifted=True)
+
+    # pgate mirrors, MP1 and MP2 in the middle and the odd sizes at the ends
+    unit = (28, 1.5, 2, "pgate")
+    pgate_row = [(7, 1.5, 1, "pgate", "start_sense", "vdd"), (7, 1.5, 1, "pgate", "lim", "vdd")]
+    pgate_row += [unit + ("vb1", "vdd")] * 4 + [unit + ("pgate", "vdd"), unit + ("core_base", "vdd")]
+    pgate_row += [unit + ("vb1", "vdd")] * 4 + [(9.3, 1.5, 1, "pgate", "sgate", "vdd")]
+    mos_buses(_mos_row(block, 0, 129, pgate_row, "pmosHV", "vdd"), "vdd")
+
+    # sgate mirrors, each row symmetric about MD or its middle
+    half_a = ["vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2"]
+    half_b = ["vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2", "vb2", "vb3", "vb2"]
+    for y, drains in ((152, half_a + ["sgate"] + half_a[::-1]), (170, half_b + half_b[::-1])):
+        row = _mos_row(block, 0, y, [(48, 0.5, 4, "sgate", net, "vdd") for net in drains], "pmosHV", "vdd")
+        mos_buses(row, "vdd")
+
+    # vb2 capacitor over the sgate mirrors, top plate taken out past the bottom plate
+    block.place("cmim", 8, 154, w="30u", l="30u")
+    block.box("TopMetal1", 1, 163, 9, 173)
+    block.via(3, 168, "Metal4", "TopMetal1", 2, 2)
+    to_spine("vb2", 168, 3, "Metal4")
+    block.box("Metal5", 38, 158, 42, 161)
+    stack(block, 41, 159.5, "Metal4", "Metal5")
+    to_spine("vss", 159.5, 41, "Metal4")
+
+    # spines, RF-side ports on the left edge, supply and pd at the bottom
+    bottom = -20
+    for k, net in enumerate(("vb1", "vb2", "vb3", "rail", "lim")):
+        y = -9 - 2.0 * k
+        reach[net].append(y)
+        cut(block, "Via3", spine[net], y)
+        line(block, "Metal4", left_edge, y, spine[net], y, 0.6)
+        block.pin(net, "Metal4", left_edge, y - 0.5, left_edge + 1, y + 0.5)
+    for net in ("pd", "vdd", "vss"):
+        x = spine[net]
+        reach[net].append(bottom)
+        block.pin(net, "Metal3", x - 0.5, bottom - 0.3, x + 0.5, bottom + 0.7)
+    for net, x in spine.items():
+        line(block, "Metal3", x, min(reach[net]), x, max(reach[net]), 2.0 if net in ("vss", "vdd") else 0.6)
+    return block
+
+
+
+write(draw(), globals())
