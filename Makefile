@@ -11,7 +11,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlist gds wiring layout-png check test signoff records records-file records-extracted records-extracted-file rin noise-split startup twotone crossings crossings-tran clean FORCE
+.PHONY: all netlist decks gds currents vias wiring layout-png check test signoff records records-file records-extracted records-extracted-file rin noise-split startup twotone crossings crossings-tran clean FORCE
 BENCHES := rf stab rin tran
 
 all: netlist
@@ -27,7 +27,7 @@ test:
 
 CONFIGS := huallo cb_stage ce_stage ptat_bias
 
-signoff: netlist gds
+signoff: netlist gds decks
 	@for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml || exit 1; \
 	done
@@ -48,6 +48,8 @@ RECORD_JOBS := 3
 CORNERS := tt slow_hot slow_cold fast_cold
 CROSSINGS := fast_hot slow_hbt_cold slow_hbt_hot fast_hbt_cold fast_hbt_hot
 RECORD_FLAGS_rin_gm := --schematic
+
+RECORD_FLAGS_currents := --schematic
 
 RIN_RUNS := rin_gm.tt rin_gm.slow_hot rin.tt rin_dcblock.tt rin.tt.300
 NOISE_RUNS := $(foreach corner,$(CORNERS),$(foreach spot,5p15 5p5 5p85,noise_split_$(spot).$(corner)))
@@ -113,7 +115,41 @@ build/records/%.line: FORCE
 
 FORCE:
 
+# Cuts, metal and current density of every listed path, from the GDS
+PATH_LISTS := $(wildcard layout/*.paths.toml)
+vias: build/paths.tsv
+
+build/paths.tsv: $(LAYOUTS) build/currents.txt $(PATH_LISTS) layout/vias.py
+	$(PYTHON) layout/vias.py --gds build/gds --currents build/currents.txt --out $@.new $(PATH_LISTS)
+	@mv $@.new $@
+
+# Largest current of each path at every corner and crossing, from operating
+# points of the schematic; the via and current check reads it
+CURRENT_RUNS := $(CORNERS:%=currents.%) $(CROSSINGS:%=currents.%)
+currents: build/currents.txt
+	@cat $<
+
+build/currents.txt: $(NETLISTS) benches/currents.sp benches/measure/currents.tcl layout/currents.tcl
+	@$(MAKE) --no-print-directory -j$(RECORD_JOBS) $(call record_lines,$(CURRENT_RUNS))
+	tclsh layout/currents.tcl $(call record_lines,$(CURRENT_RUNS)) > $@.new
+	@mv $@.new $@
+
 netlist: $(NETLISTS) $(LVS_NETLISTS)
+
+# A block's own configuration runs its bench with the other three blocks as
+# schematics, so these decks include their netlists after the title line
+BLOCK_DECKS := build/benches/rf_cb_stage.sp build/benches/rf_ce_stage.sp \
+  build/benches/rf_ef_buffer.sp build/benches/rin_ptat_bias.sp
+decks: $(BLOCK_DECKS)
+
+$(BLOCK_DECKS): build/benches/%.sp: benches/rf.sp benches/rin.sp Makefile
+	@mkdir -p build/benches
+	@stem=$*; bench=$${stem%%_*}; block=$${stem#*_}; \
+	{ head -1 benches/$$bench.sp; \
+	  for cell in $(BLOCKS); do \
+	    [ $$cell = $$block ] || echo ".include \$$ROOT/build/netlist/$$cell.spice"; \
+	  done; \
+	  tail -n +2 benches/$$bench.sp; } > $@
 
 gds: $(LAYOUTS)
 

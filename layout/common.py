@@ -1,7 +1,11 @@
 # Shared layer map, block frame and via helpers of the drawn blocks
 import os
 
-import pya
+try:
+    import pya
+except ImportError:
+    # outside KLayout, for the layer map alone
+    import klayout.db as pya
 
 UM = 1000
 
@@ -10,7 +14,7 @@ LAYERS = {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
     "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
-    "TopVia1": (125, 0), "pSD": (14, 0), "NWell": (31, 0), "EXTBlock": (111, 0),
+    "TopVia1": (125, 0), "TopVia2": (133, 0), "pSD": (14, 0), "NWell": (31, 0), "EXTBlock": (111, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 

@@ -1,0 +1,324 @@
+"""Cuts, metal squares and current density of the drawn core's current paths.
+
+python3 layout/vias.py --gds build/gds --currents build/currents.txt [--out build/paths.tsv] PATHS.toml ...
+
+Each PATHS.toml lists one block's paths (layout/BLOCK.paths.toml); the block is the
+file's name. Exit status 1 on any violation, an open path or a missing input.
+"""
+import argparse
+import os
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import LAYERS, pya  # noqa: E402
+
+# SG13G2 Process Specification, sections 2.14 and 2.15, and the kit's Magic
+# extraction rules (typical). TopVia2 has no current figure there, so it is
+# held to TopVia1's.
+CUT_OHM = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0,
+           "TopVia1": 2.2, "TopVia2": 1.1}
+CUT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4,
+          "TopVia1": 1.4, "TopVia2": 1.4}
+SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
+             "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}
+WIDTH_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0,
+                   "Metal5": 2.0, "TopMetal1": 15.0, "TopMetal2": 15.0}
+NARROW_LINE = (0.2, 0.3, 0.6)
+NARROW_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
+
+# Currents are the largest of any corner or crossing, plus this margin
+MARGIN = 1.10
+
+# The budget table's paths, every one of which must be listed
+REQUIRED = ["q1_emitter", "q1_base", "q1_collector", "q2_emitter", "q2_collector",
+            "q3_collector", "q3_emitter", "q3_sink", "rep1_emitter", "rep2_emitter",
+            "rail_feed", "vdd_main", "vss_main"]
+
+
+class CheckError(Exception):
+    pass
+
+
+def read_currents(path):
+    currents = {}
+    if not os.path.isfile(path):
+        raise CheckError(f"missing currents file {path}")
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if len(words) != 3:
+                raise CheckError(f"{path}:{number}: expected 'name current_mA corner': {line.strip()}")
+            try:
+                value = float(words[1])
+            except ValueError:
+                raise CheckError(f"{path}:{number}: not a number: {words[1]}") from None
+            if not value >= 0:
+                raise CheckError(f"{path}:{number}: negative or undefined current {words[1]}")
+            currents[words[0]] = (value, words[2])
+    if not currents:
+        raise CheckError(f"{path}: no currents")
+    return currents
+
+
+def read_paths(path):
+    if not os.path.isfile(path):
+        raise CheckError(f"missing path list {path}")
+    with open(path, "rb") as handle:
+        try:
+            data = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise CheckError(f"{path}: {error}") from None
+    block = os.path.basename(path).split(".")[0]
+    paths = data.get("path")
+    if not paths:
+        raise CheckError(f"{path}: no [[path]] entries")
+    for entry in paths:
+        for key in ("name", "current", "cuts_ohm", "metal_ohm", "segment"):
+            if key not in entry:
+                raise CheckError(f"{path}: path {entry.get('name', '?')} has no {key}")
+        entry["block"] = block
+        for segment in entry["segment"]:
+            layer = segment.get("layer")
+            if layer not in CUT_OHM and layer not in SHEET_OHM:
+                raise CheckError(f"{path}: path {entry['name']}: unknown layer {layer}")
+            box = segment.get("box")
+            if not (isinstance(box, list) and len(box) == 4 and box[0] < box[2] and box[1] < box[3]):
+                raise CheckError(f"{path}: path {entry['name']}: box must be [x1, y1, x2, y2] with x1 < x2, y1 < y2")
+            if layer in SHEET_OHM and segment.get("along") not in ("x", "y"):
+                raise CheckError(f"{path}: path {entry['name']}: a {layer} segment needs along = x or y")
+            share = segment.get("share")
+            if not (isinstance(share, (int, float)) and 0 < share <= 1):
+                raise CheckError(f"{path}: path {entry['name']}: share must be in (0, 1]")
+            repeat = segment.get("repeat", [1, 1, 0.0, 0.0])
+            if len(repeat) != 4 or repeat[0] < 1 or repeat[1] < 1:
+                raise CheckError(f"{path}: path {entry['name']}: repeat must be [nx, ny, dx, dy]")
+    return paths
+
+
+class Geometry:
+    """The merged shapes of one GDS, layer by layer, in um."""
+
+    def __init__(self, gds):
+        if not os.path.isfile(gds):
+            raise CheckError(f"missing layout {gds}")
+        self.layout = pya.Layout()
+        self.layout.read(gds)
+        self.top = self.layout.top_cell()
+        self.dbu = self.layout.dbu
+        self.regions = {}
+
+    def region(self, layer):
+        if layer not in self.regions:
+            index = self.layout.find_layer(*LAYERS[layer])
+            if index is None:
+                self.regions[layer] = pya.Region()
+            else:
+                self.regions[layer] = pya.Region(self.top.begin_shapes_rec(index)).merged()
+        return self.regions[layer]
+
+    def box(self, x1, y1, x2, y2):
+        scale = 1 / self.dbu
+        return pya.Box(round(x1 * scale), round(y1 * scale), round(x2 * scale), round(y2 * scale))
+
+    def cuts(self, layer, box):
+        """Number of cuts whose centre lies inside the box."""
+        inside = 0
+        for polygon in self.region(layer).each():
+            if box.contains(polygon.bbox().center()):
+                inside += 1
+        return inside
+
+    def squares(self, layer, box, along):
+        """Squares of metal along the box, and its narrowest width (um), from cross-sections."""
+        clipped = self.region(layer) & pya.Region(box)
+        if along == "x":
+            low, high = box.left, box.right
+            edges = {low, high}
+            for polygon in clipped.each():
+                edges.update(point.x for point in polygon.each_point_hull())
+        else:
+            low, high = box.bottom, box.top
+            edges = {low, high}
+            for polygon in clipped.each():
+                edges.update(point.y for point in polygon.each_point_hull())
+        stops = sorted(edge for edge in edges if low <= edge <= high)
+        total = 0.0
+        narrowest = None
+        for start, stop in zip(stops, stops[1:]):
+            if stop == start:
+                continue
+            if along == "x":
+                piece = pya.Box(start, box.bottom, stop, box.top)
+            else:
+                piece = pya.Box(box.left, start, box.right, stop)
+            area = (clipped & pya.Region(piece)).area()
+            length = stop - start
+            if area == 0:
+                where = (start + stop) / 2 * self.dbu
+                raise CheckError(f"no {layer} across the box at {along} = {where:.3f} um")
+            width = area / length
+            total += length / width
+            narrowest = width if narrowest is None else min(narrowest, width)
+        return total, narrowest * self.dbu
+
+
+def copies(segment):
+    nx, ny, dx, dy = segment.get("repeat", [1, 1, 0.0, 0.0])
+    x1, y1, x2, y2 = segment["box"]
+    for i in range(int(nx)):
+        for j in range(int(ny)):
+            yield (x1 + i * dx, y1 + j * dy, x2 + i * dx, y2 + j * dy)
+
+
+def limit_ma(layer, width):
+    """Current limit of a metal line of the given width (um)."""
+    low, high, fixed = NARROW_LINE
+    if layer in NARROW_METALS and low - 1e-6 <= width <= high + 1e-6:
+        return fixed
+    return WIDTH_MA_PER_UM[layer] * width
+
+
+def measure_path(entry, geometry, current_ma):
+    """Resistance of cuts and of metal (ohm, power-weighted) and the worst load of any segment."""
+    cuts_ohm = 0.0
+    metal_ohm = 0.0
+    worst = []
+    for segment in entry["segment"]:
+        layer = segment["layer"]
+        share = segment["share"]
+        for x1, y1, x2, y2 in copies(segment):
+            box = geometry.box(x1, y1, x2, y2)
+            where = f"{layer} [{x1:.2f}, {y1:.2f}, {x2:.2f}, {y2:.2f}]"
+            carried = current_ma * share
+            if layer in CUT_OHM:
+                count = geometry.cuts(layer, box)
+                if count == 0:
+                    raise CheckError(f"path {entry['name']}: no {layer} cut in {where}")
+                cuts_ohm += CUT_OHM[layer] / count * share ** 2
+                worst.append((carried / count / CUT_MA[layer], f"{where}: {count} cuts, "
+                              f"{carried / count:.3f} mA a cut against {CUT_MA[layer]} mA"))
+            else:
+                try:
+                    squares, width = geometry.squares(layer, box, segment["along"])
+                except CheckError as error:
+                    raise CheckError(f"path {entry['name']}: {where}: {error}") from None
+                metal_ohm += SHEET_OHM[layer] * squares * share ** 2
+                limit = limit_ma(layer, width)
+                worst.append((carried / limit, f"{where}: {width:.3f} um wide, "
+                              f"{carried:.3f} mA against {limit:.3f} mA"))
+    return cuts_ohm, metal_ohm, max(worst)
+
+
+def check(path_files, gds_folder, currents_file, required=REQUIRED):
+    """Returns (rows, balances, failures); rows and balances are dicts for printing."""
+    currents = read_currents(currents_file)
+    entries = []
+    for path_file in path_files:
+        entries.extend(read_paths(path_file))
+    names = [entry["name"] for entry in entries]
+    failures = []
+    for name in sorted(set(names)):
+        if names.count(name) > 1:
+            failures.append(f"path {name} is listed {names.count(name)} times")
+    for name in required:
+        if name not in names:
+            failures.append(f"path {name} of the budget table is not listed")
+
+    geometries = {}
+    rows = {}
+    for entry in entries:
+        block = entry["block"]
+        if block not in geometries:
+            geometries[block] = Geometry(os.path.join(gds_folder, f"{block}.gds"))
+        if entry["current"] not in currents:
+            raise CheckError(f"path {entry['name']}: no current {entry['current']} in {currents_file}")
+        largest, corner = currents[entry["current"]]
+        current = largest * MARGIN
+        try:
+            cuts_ohm, metal_ohm, (load, worst) = measure_path(entry, geometries[block], current)
+        except CheckError as error:
+            failures.append(str(error))
+            continue
+        row = {"name": entry["name"], "block": block, "current": current, "corner": corner,
+               "cuts": cuts_ohm, "metal": metal_ohm, "cuts_budget": entry["cuts_ohm"],
+               "metal_budget": entry["metal_ohm"], "load": load, "worst": worst,
+               "net": entry.get("net", ""), "far": entry.get("far", []), "replica": entry.get("replica")}
+        rows[entry["name"]] = row
+        if cuts_ohm > entry["cuts_ohm"]:
+            failures.append(f"path {entry['name']}: cuts {cuts_ohm:.3f} ohm over the budget of {entry['cuts_ohm']} ohm")
+        if metal_ohm > entry["metal_ohm"]:
+            failures.append(f"path {entry['name']}: metal {metal_ohm:.3f} ohm over the budget of {entry['metal_ohm']} ohm")
+        if load > 1:
+            failures.append(f"path {entry['name']}: over the current limit at {worst}")
+
+    balances = []
+    for row in rows.values():
+        replica = row["replica"]
+        if not replica:
+            continue
+        stage = rows.get(replica["of"])
+        if stage is None:
+            failures.append(f"replica {row['name']}: its stage path {replica['of']} was not measured")
+            continue
+        scaled = (row["cuts"] + row["metal"]) / replica["ratio"]
+        own = stage["cuts"] + stage["metal"]
+        balance = {"name": row["name"], "of": stage["name"], "ratio": replica["ratio"],
+                   "scaled": scaled, "stage": own, "within": replica["within"]}
+        balances.append(balance)
+        if abs(scaled - own) > replica["within"]:
+            failures.append(f"replica {row['name']}: {scaled:.3f} ohm over its ratio against "
+                            f"{own:.3f} ohm of {stage['name']}, more than {replica['within']} ohm apart")
+    return rows, balances, failures
+
+
+def table(rows, balances):
+    lines = ["| Path | Block | Current (mA) | Cuts (ohm) | Metal (ohm) | Budget (ohm) | Worst load |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows.values():
+        lines.append(f"| {row['name']} | {row['block']} | {row['current']:.3f} ({row['corner']}) | "
+                     f"{row['cuts']:.3f} | {row['metal']:.3f} | {row['cuts_budget']} + {row['metal_budget']} | "
+                     f"{row['load'] * 100:.0f}% |")
+    for balance in balances:
+        lines.append(f"replica {balance['name']}: {balance['scaled']:.3f} ohm over its ratio of "
+                     f"{balance['ratio']:g}, against {balance['stage']:.3f} ohm of {balance['of']} "
+                     f"(within {balance['within']})")
+    return "\n".join(lines)
+
+
+def write_resistances(rows, path):
+    """Path resistances at 27 C for the wired bench: block, net, far terminals, cuts, metal."""
+    with open(path, "w") as handle:
+        handle.write("# Generated by layout/vias.py: path block net far cuts_ohm metal_ohm\n")
+        for row in rows.values():
+            far = ",".join(row["far"]) or "-"
+            handle.write(f"{row['name']} {row['block']} {row['net'] or '-'} {far} "
+                         f"{row['cuts']:.6g} {row['metal']:.6g}\n")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--currents", required=True)
+    parser.add_argument("--out")
+    parser.add_argument("paths", nargs="+")
+    options = parser.parse_args(argv)
+    try:
+        rows, balances, failures = check(options.paths, options.gds, options.currents)
+    except CheckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(table(rows, balances))
+    for row in rows.values():
+        print(f"{row['name']}: worst {row['worst']}")
+    if options.out:
+        write_resistances(rows, options.out)
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

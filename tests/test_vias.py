@@ -1,0 +1,237 @@
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import vias  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "vias")
+
+
+def draw(path, shapes):
+    """A GDS with one top cell holding boxes (layer, x1, y1, x2, y2) in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("strip")
+    for layer, x1, y1, x2, y2 in shapes:
+        index = layout.layer(*vias.LAYERS[layer])
+        top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+    layout.write(str(path))
+
+
+def cuts(layer, x, y, count, pitch=0.5, size=0.19):
+    return [(layer, x + k * pitch, y, x + k * pitch + size, y + size) for k in range(count)]
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+STRIP = [("Metal2", 0.0, 0.0, 10.0, 1.0)] + cuts("Via1", 10.1, 0.4, 4) + [
+    ("Metal3", 0.0, 5.0, 5.0, 5.5), ("Metal3", 0.0, 7.0, 5.0, 7.5),
+    ("Metal4", 0.0, 10.0, 4.0, 10.25)]
+
+STRIP_PATHS = """
+[[path]]
+name = "strip"
+current = "strip"
+cuts_ohm = 2.3
+metal_ohm = 0.9
+
+[[path.segment]]
+layer = "Metal2"
+box = [0.0, 0.0, 10.0, 1.0]
+along = "x"
+share = 1.0
+
+[[path.segment]]
+layer = "Via1"
+box = [10.0, 0.0, 12.5, 1.0]
+share = 1.0
+
+[[path]]
+name = "split"
+current = "strip"
+cuts_ohm = 0.0
+metal_ohm = 0.45
+
+[[path.segment]]
+layer = "Metal3"
+box = [0.0, 5.0, 5.0, 5.5]
+along = "x"
+share = 0.5
+repeat = [1, 2, 0.0, 2.0]
+"""
+
+
+@pytest.fixture
+def strip(tmp_path):
+    draw(tmp_path / "strip.gds", STRIP)
+    currents = write(tmp_path / "currents.txt", "# name mA corner\nstrip 1.0 tt\nneck 0.4 fast_cold\n")
+    return tmp_path, currents
+
+
+def test_known_resistance_and_density(strip):
+    folder, currents = strip
+    paths = write(folder / "strip.paths.toml", STRIP_PATHS)
+    rows, balances, failures = vias.check([paths], str(folder), currents, required=[])
+    assert failures == []
+    row = rows["strip"]
+    assert row["current"] == pytest.approx(1.1)
+    # ten squares of Metal2 and four Via1 cuts in parallel
+    assert row["metal"] == pytest.approx(10 * 0.088, rel=1e-6)
+    assert row["cuts"] == pytest.approx(9.0 / 4, rel=1e-6)
+    # the four cuts carry 0.275 mA each against 0.4 mA
+    assert row["load"] == pytest.approx(0.275 / 0.4, rel=1e-6)
+    # two equal branches, each ten squares at half the current
+    assert rows["split"]["metal"] == pytest.approx(10 * 0.088 / 2, rel=1e-6)
+    assert rows["split"]["load"] == pytest.approx(0.55 / (2.0 * 0.5), rel=1e-6)
+
+
+def test_budget_exceeded_fails(strip):
+    folder, currents = strip
+    paths = write(folder / "strip.paths.toml", STRIP_PATHS.replace("cuts_ohm = 2.3", "cuts_ohm = 2.2"))
+    rows, balances, failures = vias.check([paths], str(folder), currents, required=[])
+    assert failures == ["path strip: cuts 2.250 ohm over the budget of 2.2 ohm"]
+
+
+def test_narrow_line_limit(strip):
+    folder, currents = strip
+    paths = write(folder / "strip.paths.toml", """
+[[path]]
+name = "neck"
+current = "neck"
+cuts_ohm = 0.0
+metal_ohm = 1.5
+
+[[path.segment]]
+layer = "Metal4"
+box = [0.0, 10.0, 4.0, 10.25]
+along = "x"
+share = 1.0
+""")
+    rows, balances, failures = vias.check([paths], str(folder), currents, required=[])
+    # 0.44 mA on a 0.25 um line, held to 0.6 mA and not to 2 mA/um
+    assert rows["neck"]["load"] == pytest.approx(0.44 / 0.6, rel=1e-6)
+    assert rows["neck"]["metal"] == pytest.approx(16 * 0.088, rel=1e-6)
+    assert failures == []
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_segment_in_either_order(strip, order):
+    folder, currents = strip
+    segments = ['[[path.segment]]\nlayer = "Metal2"\nbox = [0.0, 0.0, 10.0, 1.0]\nalong = "x"\nshare = 1.0\n',
+                '[[path.segment]]\nlayer = "Via1"\nbox = [10.0, 0.0, 12.5, 1.0]\nshare = 1.0\n']
+    text = '[[path]]\nname = "strip"\ncurrent = "strip"\ncuts_ohm = 9.0\nmetal_ohm = 9.0\n\n'
+    text += "\n".join(segments[k] for k in order)
+    paths = write(folder / "strip.paths.toml", text)
+    rows, balances, failures = vias.check([paths], str(folder), currents, required=[])
+    assert rows["strip"]["worst"].startswith("Via1")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_replica_balance_in_either_order(strip, order):
+    folder, currents = strip
+    stage = 'name = "stage"\ncurrent = "strip"\ncuts_ohm = 9.0\nmetal_ohm = 9.0\n' \
+            '[[path.segment]]\nlayer = "Via1"\nbox = [10.0, 0.0, 12.5, 1.0]\nshare = 1.0\n'
+    replica = 'name = "replica"\ncurrent = "neck"\ncuts_ohm = 9.0\nmetal_ohm = 9.0\n' \
+              'replica = { of = "stage", ratio = 2.0, within = 0.3 }\n' \
+              '[[path.segment]]\nlayer = "Metal2"\nbox = [0.0, 0.0, 10.0, 1.0]\nalong = "x"\nshare = 1.0\n'
+    entries = [stage, replica]
+    text = "\n".join("[[path]]\n" + entries[k] for k in order)
+    paths = write(folder / "strip.paths.toml", text)
+    rows, balances, failures = vias.check([paths], str(folder), currents, required=[])
+    # 0.88 ohm over a ratio of 2 against 2.25 ohm
+    assert balances[0]["scaled"] == pytest.approx(0.44, rel=1e-6)
+    assert balances[0]["stage"] == pytest.approx(2.25, rel=1e-6)
+    assert failures == ["replica replica: 0.440 ohm over its ratio against 2.250 ohm of stage, more than 0.3 ohm apart"]
+
+
+def test_open_metal_fails(strip):
+    folder, currents = strip
+    paths = write(folder / "strip.paths.toml", STRIP_PATHS.replace("[0.0, 0.0, 10.0, 1.0]", "[0.0, 0.0, 10.5, 1.0]"))
+    rows, balances, failures = vias.check([paths], str(folder), currents, required=[])
+    assert len(failures) == 1 and "no Metal2 across the box" in failures[0]
+
+
+def test_missing_cut_fails(strip):
+    folder, currents = strip
+    paths = write(folder / "strip.paths.toml", STRIP_PATHS.replace('layer = "Via1"', 'layer = "Via2"'))
+    rows, balances, failures = vias.check([paths], str(folder), currents, required=[])
+    assert failures == ["path strip: no Via2 cut in Via2 [10.00, 0.00, 12.50, 1.00]"]
+
+
+def test_unlisted_budget_path_fails(strip):
+    folder, currents = strip
+    paths = write(folder / "strip.paths.toml", STRIP_PATHS)
+    rows, balances, failures = vias.check([paths], str(folder), currents, required=["strip", "q1_base"])
+    assert failures == ["path q1_base of the budget table is not listed"]
+
+
+@pytest.mark.parametrize("currents_text, message", [
+    (None, "missing currents file"),
+    ("strip one tt\n", "not a number"),
+    ("strip 1.0\n", "expected 'name current_mA corner'"),
+    ("other 1.0 tt\n", "no current strip"),
+])
+def test_bad_currents_fail(strip, currents_text, message):
+    folder, _ = strip
+    paths = write(folder / "strip.paths.toml", STRIP_PATHS)
+    currents = str(folder / "bad.txt")
+    if currents_text is not None:
+        write(folder / "bad.txt", currents_text)
+    with pytest.raises(vias.CheckError, match=message):
+        vias.check([paths], str(folder), currents, required=[])
+
+
+def test_garbled_path_list_fails(strip):
+    folder, currents = strip
+    paths = write(folder / "strip.paths.toml", STRIP_PATHS.replace('along = "x"', 'along = "z"', 1))
+    with pytest.raises(vias.CheckError, match="along = x or y"):
+        vias.check([paths], str(folder), currents, required=[])
+    paths = write(folder / "strip.paths.toml", "[[path]\nname =")
+    with pytest.raises(vias.CheckError):
+        vias.check([paths], str(folder), currents, required=[])
+
+
+def test_missing_layout_fails(strip):
+    folder, currents = strip
+    paths = write(folder / "other.paths.toml", STRIP_PATHS)
+    with pytest.raises(vias.CheckError, match="missing layout"):
+        vias.check([paths], str(folder), currents, required=[])
+
+
+def test_command_exit_status(strip):
+    folder, currents = strip
+    good = write(folder / "strip.paths.toml", STRIP_PATHS)
+    command = [sys.executable, os.path.join(ROOT, "layout", "vias.py"), "--gds", str(folder), "--currents", currents]
+    result = subprocess.run(command + [good], capture_output=True, text=True)
+    # the whole budget table is missing here, so the command fails
+    assert result.returncode == 1 and "q1_emitter of the budget table is not listed" in result.stderr
+    assert "| strip | strip | 1.100 (tt) | 2.250 | 0.880 |" in result.stdout
+
+
+def test_layout_as_drawn_before_the_repair(tmp_path):
+    """The core as drawn at b267ff1 gives the review's counts within 20%."""
+    script = subprocess.run(["git", "-C", ROOT, "show", "b267ff1:layout/huallo_core.py"],
+                            capture_output=True, text=True)
+    assert script.returncode == 0, script.stderr
+    (tmp_path / "huallo_core.py").write_text(script.stdout)
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+    subprocess.run(["klayout", "-zz", "-r", str(tmp_path / "huallo_core.py"), "-rd", f"out={tmp_path}",
+                    "-rd", "cells=cb_stage ce_stage"], check=True, env=env, capture_output=True)
+    currents = write(tmp_path / "currents.txt", "q1_emitter 0.87 fast_hot\nq1_base 0.003 tt\nq2_emitter 4.4 fast_hot\n")
+    lists = [os.path.join(CASES, "b267ff1", f"{block}.paths.toml") for block in ("cb_stage", "ce_stage")]
+    rows, balances, failures = vias.check(lists, str(tmp_path), currents, required=[])
+    total = {name: row["cuts"] + row["metal"] for name, row in rows.items()}
+    assert total["q1_emitter"] == pytest.approx(11.0, rel=0.2)
+    assert total["q1_base"] == pytest.approx(29.0, rel=0.2)
+    assert total["q2_emitter"] == pytest.approx(11.0, rel=0.2)
+    # and every one of them is over its budget
+    assert len([failure for failure in failures if "cuts" in failure and "over the budget" in failure]) == 3
