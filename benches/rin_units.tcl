@@ -8,20 +8,10 @@
 #   tclsh benches/rin_units.tcl             one run, from signoff (command bench)
 #   tclsh benches/rin_units.tcl split FILE  prints FILE with QA split
 
-source [file join [file dirname [file normalize [info script]]] measure datafile.tcl]
+source [file join [file dirname [file normalize [info script]]] command.tcl]
 
 set units 4
 set project [pwd]
-
-proc read_file {path} {
-    if {![file readable $path]} {
-        datafile::fail "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # QA inside ptat_bias, in any number of devices, as single-emitter devices
 proc split_units {text} {
@@ -63,39 +53,11 @@ if {[lindex $argv 0] eq "split"} {
     if {[llength $argv] != 2} {
         datafile::fail "usage: rin_units.tcl split NETLIST"
     }
-    puts -nonewline [split_units [read_file [lindex $argv 1]]]
+    puts -nonewline [split_units [command::read_file [lindex $argv 1]]]
     exit 0
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        datafile::fail "$name is not set"
-    }
-}
-set dir $::env(SIGNOFF_DIR)
-
-set channel [open [file join $dir cells_units.spice] w]
-puts $channel [split_units [read_file $::env(SIGNOFF_NETLIST)]]
-close $channel
-
-# The rin deck, with the split cells in place of signoff's
-set deck [read_file [file join $project benches rin.sp]]
-set deck [string map [list {$ROOT} $project] $deck]
-set first [string first \n $deck]
-set deck "[string range $deck 0 $first].include $::env(SIGNOFF_HEADER)\n.include cells_units.spice\n[string range $deck [expr {$first + 1}] end]"
-set channel [open [file join $dir run.sp] w]
-puts -nonewline $channel $deck
-close $channel
-
-cd $dir
-if {[catch {exec ngspice -b run.sp > run.log 2>@1} message]} {
-    datafile::fail "ngspice failed in $dir: $message"
-}
-if {[regexp -line {^Error|error:} [read_file run.log]]} {
-    datafile::fail "ngspice reported an error in $dir/run.log"
-}
-cd $project
-if {[catch {exec tclsh [file join benches measure rin.tcl] $dir} output]} {
-    datafile::fail "rin.tcl: $output"
-}
-puts $output
+command::environment
+set cells [file join $::env(SIGNOFF_DIR) cells_units.spice]
+command::write_file $cells [split_units [command::read_file $::env(SIGNOFF_NETLIST)]]
+command::run_deck $project rin $cells
