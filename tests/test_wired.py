@@ -64,7 +64,7 @@ def test_header_corner():
     ("q1_emitter cb_stage e npn13g2:e 0.2\n", "expected 'path block net far"),
     ("q1_emitter cb_stage e npn13g2:e 0.2 x\n", "not a finite number"),
     ("q1_emitter cb_stage nowhere npn13g2:e 0.2 0.1\n", "no terminal npn13g2:e on net nowhere"),
-    ("q1_base cb_stage lim npn13g2:b 0.2 0.1\n", "no terminal npn13g2:b on net lim"),
+    ("q1_base cb_stage rail npn13g2:b 0.2 0.1\n", "no terminal npn13g2:b on net rail"),
     ("# nothing\n", "no paths"),
 ])
 def test_damaged_paths_fail(tmp_path, text, message):
