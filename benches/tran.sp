@@ -5,13 +5,15 @@
 vdd vdd 0 pwl(0 0 10n {vdd})
 
 * pd from 1.2 V logic through 1 kohm: asserted at 1.0 V, its lowest valid high
-vpd pdrv 0 pwl(0 0 0.5u 0 0.5001u 1.0 0.65u 1.0 0.6501u 0
-+ 1.10u 0 1.1001u 1.0 1.20u 1.0 1.2001u 0)
+vpd pdrv 0 pwl(0 0 1.05u 0 1.0501u 1.0 1.20u 1.0 1.2001u 0
++ 2.30u 0 2.3001u 1.0 2.40u 1.0 2.4001u 0)
 rpd pdrv pd 1k
 
-* 5.5 GHz source: -30 dBm from 1.0 us, stepped to -20 dBm at 1.06 us
-vtone1 src1 0 sin(0 20m 5.5e9 1.0u)
-vtone2 src src1 sin(0 43.25m 5.5e9 1.06u)
+* 5.5 GHz source: -30 dBm from 2.2 us, stepped to -20 dBm at 2.26 us
+* The supply ramp and the pd release each have the start-up row's whole 1 us
+* before the window that reads their settled point.
+vtone1 src1 0 sin(0 20m 5.5e9 2.2u)
+vtone2 src src1 sin(0 43.25m 5.5e9 2.26u)
 rs src pin 50
 rpad pin padc 15
 cpad padc 0 80f
@@ -21,14 +23,14 @@ cmix rfout 0 200f
 rmix rfout 0 1k
 
 * kick at Q3's base to start the ripple window
-ikick 0 xdut.xef.b pulse(0 100u 0.4500u 5p 5p 20p 1 1)
+ikick 0 xdut.xef.b pulse(0 100u 1.0000u 5p 5p 20p 1 1)
 
 * Step pacing: a 10 GHz dummy that runs only in the ripple and tone windows
 * keeps the step near 5 ps there and leaves the idle stretches coarse.
-vpace1 pa 0 sin(0 1 10e9 0.451u)
-vpace2 pb pa sin(0 -1 10e9 0.500u)
-vpace3 pc pb sin(0 1 10e9 1.0u)
-vpace4 pd2 pc sin(0 -1 10e9 1.35u)
+vpace1 pa 0 sin(0 1 10e9 1.001u)
+vpace2 pb pa sin(0 -1 10e9 1.050u)
+vpace3 pc pb sin(0 1 10e9 2.2u)
+vpace4 pd2 pc sin(0 -1 10e9 2.55u)
 rpace pd2 pq 1k
 cpace pq 0 10f
 
@@ -41,7 +43,7 @@ save vdd i(vdd) pd i(v.xdut.vsense) rfout src xdut.c xdut.e xdut.lim xdut.rail x
 + xdut.xce.ei xdut.xef.b xdut.xef.cq3 xdut.vb1 xdut.vb2 xdut.vb3 xdut.xbias.clamp xdut.xbias.core_base
 + xdut.xbias.pgate xdut.xbias.core_emit xdut.xbias.sgate xdut.xbias.slave_emit xdut.xbias.rep1_e
 + xdut.xbias.rep2_e xdut.xbias.rep3_e
-tran 1n 1.35u
+tran 1n 2.55u
 let idd = -i(vdd)
 let ic1 = i(v.xdut.vsense)
 let vcb2 = v(xdut.c2) - v(xdut.xce.b)
