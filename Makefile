@@ -5,7 +5,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := cb_stage ce_stage ef_buffer ptat_bias
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
-DRAWN := cb_stage ce_stage ptat_bias
+DRAWN := cb_stage ce_stage ef_buffer ptat_bias
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -25,7 +25,7 @@ check: netlist gds test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := huallo cb_stage ce_stage ptat_bias
+CONFIGS := huallo cb_stage ce_stage ef_buffer ptat_bias
 
 signoff: netlist gds decks
 	@for config in $(CONFIGS); do \

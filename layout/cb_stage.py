@@ -32,6 +32,20 @@ def _tie_ring(block, x1, y1, x2, y2, width=1.1, pitch=0.5):
             block.box("Cont", x - half, y - half, x + half, y + half)
 
 
+# cut size and space
+CUT_RULES = {"Via1": (0.19, 0.22), "Via2": (0.19, 0.22), "Via3": (0.19, 0.22), "Via4": (0.19, 0.22),
+             "TopVia1": (0.42, 0.42)}
+
+
+def _array(block, layer, x, y, columns, rows):
+    size, space = CUT_RULES[layer]
+    cuts(block, layer, x, y, columns, rows, size, space)
+
+
+def _pad(block, layer, x, y, width, height):
+    block.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
 def draw():
     block = Block("cb_stage")
 
@@ -39,6 +53,9 @@ def draw():
     ax, ay = 87.0, 94.65
     columns = [ax + 5.8 * (index - 3.5) for index in range(8)]
     rows = [(ay - 9.54, False), (ay - 2.88, True), (ay + 2.88, False), (ay + 9.54, True)]
+    gaps = [ay - 6.21, ay + 6.21]
+    straps = [ax + 5.8 * (index - 3) for index in range(7)]
+    foot = ay - 15.5
 
     # DC block, rail and base bypass capacitors
     block.place("cmim", 0.6, 65.8, w="57.7u", l="57.7u")
@@ -54,47 +71,56 @@ def draw():
             block.place("npn13G2", x, y, 0, mirror, Nx=1)
     _tie_ring(block, ax - 24.45, ay - 13.67, ax + 24.45, ay + 13.67)
 
-    # base plates
-    block.box("Metal1", ax - 22.7, ay - 1.86, ax + 22.7, ay + 1.86)
-    block.box("Metal1", ax - 22.7, ay - 11.3, ax + 22.7, ay - 10.56)
-    block.box("Metal1", ax - 22.7, ay + 10.56, ax + 22.7, ay + 11.3)
-    for side in (-1, 1):
-        x = ax + side * 22.35
-        block.box("Metal2", x - 0.35, ay - 11.3, x + 0.35, ay + 11.3)
-        for y in (ay - 10.93, ay - 1.4, ay - 0.7, ay, ay + 0.7, ay + 1.4, ay + 10.93):
-            block.via(x, y, "Metal1", "Metal2")
-
-    # base feed from the centre line down to CB
-    # The kit insets the top plate of a large cmim by 0.45 um, so the strap reaches 0.9 um into it.
-    for side in (-1, 1):
-        block.box("Metal2", ax + side * 22.0, ay - 0.5, ax + side * 26.5, ay + 0.5)
-        block.box("Metal2", ax + side * 25.5, ay + 0.5, ax + side * 26.5, ay - 16.5)
-    block.box("Metal2", ax - 26.5, ay - 16.5, ax + 26.5, ay - 15.5)
-    block.via(ax, ay - 16.0, "Metal2", "TopMetal1")
-    block.box("TopMetal1", ax - 0.82, ay - 16.82, ax + 0.82, ay - 20.5)
-
-    # emitters: M3 row bars joined by an M4 spine at the array centre
+    # emitters: a stack at every unit into one TopMetal1 finger a row from the DC block's plate
+    # Each finger sits 1.2 um off its row, away from the collector bars, which keeps c off e.
     for y, mirror in rows:
-        block.box("Metal3", columns[0] - 0.45, y - 0.45, columns[-1] + 0.45, y + 0.45)
+        finger = y + (1.2 if mirror else -1.2)
         for x in columns:
-            block.via(x, y, "Metal2", "Metal3", 2, 2)
-        block.via(ax, y, "Metal3", "Metal4", 2, 2)
-    block.box("Metal4", ax - 0.82, rows[0][0] - 0.45, ax + 0.82, rows[-1][0] + 0.45)
+            for via in ("Via2", "Via3", "Via4"):
+                _array(block, via, x, y, 3, 3)
+            _pad(block, "Metal3", x, y, 1.2, 1.2)
+            _pad(block, "Metal4", x, y, 1.2, 1.2)
+            block.box("Metal5", x - 0.75, y, x + 0.75, finger)
+            _pad(block, "Metal5", x, y, 1.5, 1.2)
+            _pad(block, "Metal5", x, finger, 1.5, 0.62)
+            _array(block, "TopVia1", x, finger, 2, 1)
+        block.box("TopMetal1", 57.0, finger - 0.82, columns[-1] + 1.05, finger + 0.82)
 
-    # emitter feed from the DC block top plate
-    block.via(ax, ay, "Metal4", "TopMetal1")
-    block.box("TopMetal1", 57.0, ay - 0.82, ax + 0.82, ay + 0.82)
+    # base plates: the middle rows share one, each outer row has a strip
+    block.box("Metal1", ax - 22.7, ay - 1.86, ax + 22.7, ay + 1.86)
+    block.box("Metal1", ax - 22.7, ay - 12.1, ax + 22.7, ay - 10.56)
+    block.box("Metal1", ax - 22.7, ay + 10.56, ax + 22.7, ay + 12.1)
 
-    # collectors: links, M5 bars, TopMetal2 spine and exit
-    for pair in (-1, 1):
-        y = ay + pair * 6.21
+    # base straps between the columns, down to CB
+    # The kit insets the top plate of a large cmim by 0.45 um, so the plate reaches 0.9 um into it.
+    for x in straps:
+        for y, count in ((ay - 11.33, 3), (ay, 6), (ay + 11.33, 3)):
+            for via in ("Via1", "Via2"):
+                _array(block, via, x, y, 2, count)
+            _pad(block, "Metal2", x, y, 0.7, count * 0.41 + 0.1)
+        block.box("Metal3", x - 0.4, ay + 11.9, x + 0.4, foot - 1.17)
+        for via in ("Via3", "Via4"):
+            _array(block, via, x, foot, 2, 6)
+        _pad(block, "Metal4", x, foot, 0.8, 2.34)
+        _pad(block, "Metal5", x, foot, 0.8, 2.34)
+        _array(block, "TopVia1", x, foot, 1, 3)
+    block.box("TopMetal1", ax - 18.1, ay - 20.5, ax + 18.1, foot + 1.47)
+
+    # collectors: a stack at every facing pair into a Metal5 bar a gap, out on TopMetal1
+    # Via arrays stay at three columns: a larger array needs the wider V1.b1 spacing. Each bar
+    # is narrow over the half that carries little current, to keep c off e.
+    for y in gaps:
         for x in columns:
-            block.box("Metal1", x - 0.15, y - 2.32, x + 0.15, y + 2.32)
-            block.via(x, y, "Metal1", "Metal5")
-        block.box("Metal5", columns[0] - 0.4, y - 0.4, columns[-1] + 0.4, y + 0.4)
-        block.via(ax, y, "Metal5", "TopMetal2")
-    block.box("TopMetal2", ax - 1.0, ay - 7.21, ax + 1.0, ay + 7.21)
-    block.box("TopMetal2", ax - 1.0, ay - 1.0, 131.0, ay + 1.0)
+            block.box("Metal1", x - 0.6, y - 2.32, x + 0.6, y + 2.32)
+            for via in ("Via1", "Via2", "Via3", "Via4"):
+                _array(block, via, x, y, 3, 4)
+            for metal in ("Metal2", "Metal3", "Metal4"):
+                _pad(block, metal, x, y, 1.2, 1.52)
+        block.box("Metal5", columns[0] - 0.75, y - 0.8, ax, y + 0.8)
+        block.box("Metal5", ax, y - 1.5, ax + 28.3, y + 1.5)
+        _array(block, "TopVia1", ax + 26.3, y, 4, 3)
+    block.box("TopMetal1", ax + 24.3, gaps[0] - 1.5, ax + 28.3, gaps[1] + 1.5)
+    block.box("TopMetal1", ax + 24.3, ay - 1.5, 131.0, ay + 1.5)
 
     # substrate ring to the CB bottom plate
     for offset in (-20.0, -10.0, 10.0, 20.0):
@@ -106,7 +132,7 @@ def draw():
     block.place("npn13G2", qx, qy, Nx=1)
     _tie_ring(block, qx - 4.15, qy - 4.13, qx + 4.15, qy + 4.58)
     block.via(qx, qy, "Metal2", "Metal5", 3, 3)
-    block.via(qx, qy, "Metal5", "TopMetal2")
+    block.via(qx, qy, "Metal5", "TopMetal1")
 
     # QL collector to vdd
     block.box("Metal1", qx + 0.9, qy + 1.01, qx + 2.2, qy + 1.25)
@@ -128,9 +154,11 @@ def draw():
     block.box("Metal5", 110.0, 62.0, 127.1, 64.0)
     block.box("Metal5", 121.0, 64.0, 127.1, 69.5)
 
-    # RB on the right base leg
+    # RB up to the last base strap
     block.place("rppd", 112.75, 68.0, w="0.5u", l="3.5u", b=0)
-    block.box("Metal2", 112.5, ay - 15.5, 113.5, 71.58)
+    block.box("Metal2", 112.5, foot, 113.5, 71.58)
+    block.via(113.0, foot, "Metal2", "Metal3")
+    block.box("Metal3", straps[-1], foot - 0.4, 113.3, foot + 0.4)
     block.via(113.0, 71.78, "Metal1", "Metal2")
     block.via(113.0, 67.72, "Metal1", "Metal2")
     block.box("Metal2", 112.8, 67.72, 113.2, 0.0)
@@ -141,7 +169,7 @@ def draw():
     # ports
     block.pin("rfin", "Metal5", 0.0, ay - 1.0, 2.0, ay + 1.0)
     block.pin("e", "TopMetal1", 0.6, 118.0, 2.6, 120.0)
-    block.pin("c", "TopMetal2", 129.0, ay - 1.0, 131.0, ay + 1.0)
+    block.pin("c", "TopMetal1", 129.0, ay - 1.0, 131.0, ay + 1.0)
     block.pin("vb", "Metal2", 112.5, 0.0, 113.5, 1.0)
     block.pin("lim", "Metal2", qx - 2.4, 0.0, qx - 1.4, 1.0)
     block.pin("vdd", "Metal2", qx + 5.5, 0.0, qx + 6.5, 1.0)

@@ -23,7 +23,7 @@ def _ce_stack(block, x, y, top, columns, rows, width, height, bottom="Metal1"):
 
 def draw():
     block = Block("ce_stage")
-    left, right, bottom, top = -34.0, 22.5, -18.0, 11.0
+    left, right, bottom, top = -34.0, 31.0, -24.0, 11.0
     first, last = CE_COLUMNS[0], CE_COLUMNS[-1]
 
     # Q2 array, two mirrored rows of seven
@@ -67,36 +67,35 @@ def draw():
     for x in (-20.55, 20.05):
         block.box("Metal1", x, -6.46, x + 0.5, 6.46)
 
-    # emitter bars, joined above RE
+    # emitter bars, from the upper row down to RE's plate
     # They are widened between the rows so that the upper row sees almost no extra drop.
     for x in (-2.9, 2.9):
-        for metal in ("Metal3", "Metal4"):
-            block.box(metal, x - 1.25, -2.45, x + 1.25, 2.45)
-        block.box("Metal4", x - 0.75, -9.2, x + 0.75, -2.45)
-    block.box("Metal4", -3.65, -9.2, 3.65, -7.8)
+        block.box("Metal3", x - 1.25, -6.8, x + 1.25, 2.45)
+        block.box("Metal4", x - 1.25, -2.45, x + 1.25, 2.45)
 
     # RE below the array
-    block.place("rsil", -1.0, -10.9, w="2u", l="2.2u", b=0)
-    _ce_stack(block, 0, -8.5, "Metal4", 4, 1, 1.8, 0.5)
-    _ce_stack(block, 0, -11.1, "Metal3", 4, 1, 1.8, 0.5)
+    # Its heads carry Q2's whole current, so RE is 6 um wide and each head has a
+    # plate of about a hundred cuts a level.
+    block.place("rsil", -3.0, -18.72, w="6u", l="9.15u")
+    plates(block, -4.15, -9.5, 4.15, -6.8, "Metal1", "Metal3")
+    plates(block, -3.0, -21.4, 3.0, -18.79, "Metal1", "Metal2")
 
     # e to its pin and to RD
-    block.box("Metal3", -0.75, bottom, 0.75, -10.85)
-    block.box("Metal3", -0.75, -17.4, 22.4, -15.8)
+    block.box("Metal2", -1.5, bottom, 1.5, -21.4)
+    block.box("Metal2", 3.0, -21.4, 22.4, -20.5)
+    block.box("Metal2", 21.8, -23.4, 22.4, -20.5)
 
     # RD along the bottom edge
-    block.place("rsil", 21.9, -17.6, 90, w="2u", l="55u", b=0)
-    _ce_stack(block, 22.1, -16.6, "Metal3", 1, 4, 0.42, 1.6)
-    _ce_stack(block, -33.3, -16.6, "Metal5", 1, 4, 0.42, 1.6)
+    block.place("rsil", 21.9, -23.6, 90, w="2u", l="55u")
+    cuts(block, "Via1", 22.1, -22.6, 1, 4)
+    _ce_stack(block, -33.3, -22.6, "Metal5", 1, 4, 0.42, 1.6)
 
-    # R2 above the end of the array
-    block.place("rppd", 17.0, 7.6, w="4.8u", l="2u", b=0)
-    _ce_stack(block, 19.4, 7.32, "Metal5", 10, 1, 4.76, 0.3)
-    block.box("Metal5", 17.02, 7.17, right, 7.47)
-    block.box("Metal5", 21.0, -0.8, right, 7.47)
-    cuts(block, "Via1", 19.4, 9.88, 10, 1)
-    cuts(block, "Via2", 19.4, 9.88, 10, 1)
-    block.box("Metal2", 17.02, 9.73, 21.78, 10.03)
+    # R2 at the end of the collector plate, lp at its far head
+    block.place("rppd", 26.895, -3.0, 90, w="6u", l="2.565u")
+    block.box("Metal2", last + 0.9, -1.7, 20.8, 1.7)
+    plates(block, 20.8, -2.98, 24.2, 2.98, "Metal1", "Metal2")
+    plates(block, 27.025, -2.98, 30.4, 2.98, "Metal1", "Metal2")
+    block.box("Metal2", 30.4, 1.5, right, 2.98)
 
     # CS at the input edge
     block.place("cmim", -33.4, -4.5, w="9u", l="9u")
@@ -119,9 +118,9 @@ def draw():
     # CD below CS
     block.place("cmim", -33.4, -14.4, w="8u", l="8u")
     block.box("TopMetal1", -33.18, bottom, -30.9, -14.0)
-    block.box("Metal5", left, bottom, -31.0, -15.3)
+    block.box("Metal5", left, bottom, -31.0, -21.3)
     for x in (-32.55, -31.71):
-        cuts(block, "TopVia1", x, -16.67, 1, 2, 0.42, 0.42)
+        cuts(block, "TopVia1", x, -22.67, 1, 2, 0.42, 0.42)
 
     # vss bus beside the caps
     block.place("ptap1", -22.6, -15.0, w="1u", l="24.6u")
@@ -135,9 +134,9 @@ def draw():
 
     # ports
     block.pin("in", "TopMetal1", left, -1.5, -31.3, 1.5)
-    block.pin("out", "Metal5", 21.0, -0.8, right, 0.8)
-    block.pin("lp", "Metal3", 17.02, 9.73, 21.78, top)
-    block.pin("e", "Metal3", -0.75, bottom, 0.75, bottom + 1.2)
+    block.pin("out", "Metal5", right - 1.0, -0.8, right, 0.8)
+    block.pin("lp", "Metal2", right - 0.6, 1.5, right, 2.98)
+    block.pin("e", "Metal2", -1.5, bottom, 1.5, bottom + 0.8)
     block.pin("vb", "Metal3", -1.12, 10.0, -0.12, top)
     block.pin("vss", "Metal5", left, -12.0, left + 1.0, -9.0)
     return block

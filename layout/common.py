@@ -138,6 +138,39 @@ def cuts(block, layer, x, y, columns, rows, size=0.19, space=0.22):
 
 
 
+def fill(block, layer, x1, y1, x2, y2, inset=0.06):
+    """As many 0.19 um cuts as fit in the box, kept inset from its edges; returns their number."""
+    size, space = 0.19, 0.22
+    width, height = x2 - x1 - 2 * inset, y2 - y1 - 2 * inset
+    columns = int((width + space) / (size + space))
+    rows = int((height + space) / (size + space))
+    across = space
+    if columns > 3 and rows > 3:
+        # Arrays beyond 3 x 3 need 0.29 um in one direction (V1.b1, Vn.b1).
+        across = 0.29
+        columns = int((width + across) / (size + across))
+
+    # every centre on the 5 nm grid
+    start_x = round(((x1 + x2) / 2 - (columns - 1) / 2 * (size + across)) / 0.005) * 0.005
+    start_y = round(((y1 + y2) / 2 - (rows - 1) / 2 * (size + space)) / 0.005) * 0.005
+    for column in range(columns):
+        for row in range(rows):
+            cx = start_x + column * (size + across)
+            cy = start_y + row * (size + space)
+            block.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+    return columns * rows
+
+
+def plates(block, x1, y1, x2, y2, bottom, top):
+    """Metal from bottom to top over the box, filled with cuts at every level between."""
+    above = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+    first, last = METALS.index(bottom), METALS.index(top)
+    for metal in METALS[first:last + 1]:
+        block.box(metal, x1, y1, x2, y2)
+    for metal in METALS[first:last]:
+        fill(block, above[metal], x1, y1, x2, y2)
+
+
 def ptap_ring(block, x1, y1, x2, y2):
     """A contacted ptap ring around npn13G2 units whose outline is the box.
 

@@ -27,6 +27,11 @@ WIDTH_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0,
 NARROW_LINE = (0.2, 0.3, 0.6)
 NARROW_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
 
+# A resistor's head is one contact bar in the kit's PCells. It is counted as
+# one contact a pitch along its length, which is an estimate and not a rating
+# of the kit, and its resistance is left to the resistor's own model.
+CONTACT_PITCH = 0.34
+
 # Currents are the largest of any corner or crossing, plus this margin
 MARGIN = 1.10
 
@@ -87,6 +92,8 @@ def read_paths(path):
             box = segment.get("box")
             if not (isinstance(box, list) and len(box) == 4 and box[0] < box[2] and box[1] < box[3]):
                 raise CheckError(f"{path}: path {entry['name']}: box must be [x1, y1, x2, y2] with x1 < x2, y1 < y2")
+            if segment.get("head") and layer != "Cont":
+                raise CheckError(f"{path}: path {entry['name']}: only a Cont segment can be a head")
             if layer in SHEET_OHM and segment.get("along") not in ("x", "y"):
                 raise CheckError(f"{path}: path {entry['name']}: a {layer} segment needs along = x or y")
             share = segment.get("share")
@@ -123,12 +130,16 @@ class Geometry:
         scale = 1 / self.dbu
         return pya.Box(round(x1 * scale), round(y1 * scale), round(x2 * scale), round(y2 * scale))
 
-    def cuts(self, layer, box):
-        """Number of cuts whose centre lies inside the box."""
+    def cuts(self, layer, box, head=False):
+        """Number of cuts whose centre lies inside the box; a head's bars count by their length."""
         inside = 0
         for polygon in self.region(layer).each():
-            if box.contains(polygon.bbox().center()):
-                inside += 1
+            bounds = polygon.bbox()
+            if box.contains(bounds.center()):
+                if head:
+                    inside += max(bounds.width(), bounds.height()) * self.dbu / CONTACT_PITCH
+                else:
+                    inside += 1
         return inside
 
     def squares(self, layer, box, along):
@@ -194,11 +205,13 @@ def measure_path(entry, geometry, current_ma):
             where = f"{layer} [{x1:.2f}, {y1:.2f}, {x2:.2f}, {y2:.2f}]"
             carried = current_ma * share
             if layer in CUT_OHM:
-                count = geometry.cuts(layer, box)
+                head = segment.get("head", False)
+                count = geometry.cuts(layer, box, head)
                 if count == 0:
                     raise CheckError(f"path {entry['name']}: no {layer} cut in {where}")
-                cuts_ohm += CUT_OHM[layer] / count * share ** 2
-                worst.append((carried / count / CUT_MA[layer], f"{where}: {count} cuts, "
+                if not head:
+                    cuts_ohm += CUT_OHM[layer] / count * share ** 2
+                worst.append((carried / count / CUT_MA[layer], f"{where}: {count:.4g} {'contacts in a head' if head else 'cuts'}, "
                               f"{carried / count:.3f} mA a cut against {CUT_MA[layer]} mA"))
             else:
                 try:

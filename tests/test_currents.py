@@ -70,6 +70,7 @@ def test_known_sums(tmp_path, reverse):
     assert values["rep2_emitter_ma"] == pytest.approx(0.504, rel=1e-5)
     assert values["rail_feed_ma"] == pytest.approx(0.64 + 0.302, rel=1e-5)
     assert values["supply_ma"] == pytest.approx(8.0, rel=1e-6)
+    assert values["bias_supply_ma"] == pytest.approx(8.0 - 14 * 0.25 - 3.0, rel=1e-5)
 
 
 @pytest.mark.parametrize("garble, message", [

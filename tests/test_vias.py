@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -235,3 +236,49 @@ def test_layout_as_drawn_before_the_repair(tmp_path):
     assert total["q2_emitter"] == pytest.approx(11.0, rel=0.2)
     # and every one of them is over its budget
     assert len([failure for failure in failures if "cuts" in failure and "over the budget" in failure]) == 3
+
+
+# Planted cases: each patch says in its first lines that it is a deliberate
+# test bug, and the check must fail on the layout that it draws
+BLOCKS = ["cb_stage", "ce_stage", "ef_buffer", "ptat_bias"]
+PLANTED = [("q1_emitter_one_cut.patch", "cb_stage", "path q1_emitter: cuts"),
+           ("replica_one_side.patch", "ptat_bias", "replica rep1_emitter")]
+
+
+def draw_blocks(project, blocks):
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+    for block in blocks:
+        subprocess.run(["klayout", "-zz", "-r", str(project / "layout" / f"{block}.py"), "-rd", f"out={project / 'gds'}"],
+                       check=True, env=env, capture_output=True)
+
+
+def check_copy(project):
+    lists = sorted(str(path) for path in (project / "layout").glob("*.paths.toml"))
+    return vias.check(lists, str(project / "gds"), os.path.join(CASES, "currents.txt"))
+
+
+@pytest.fixture(scope="module")
+def clean_copy(tmp_path_factory):
+    project = tmp_path_factory.mktemp("clean")
+    shutil.copytree(os.path.join(ROOT, "layout"), project / "layout")
+    draw_blocks(project, BLOCKS)
+    return project
+
+
+def test_clean_layout_passes(clean_copy):
+    rows, balances, failures = check_copy(clean_copy)
+    assert failures == []
+    assert sorted(rows) == sorted(vias.REQUIRED)
+
+
+@pytest.mark.parametrize("patch, block, message", PLANTED)
+def test_planted_case_fails(clean_copy, tmp_path, patch, block, message):
+    with open(os.path.join(CASES, patch)) as handle:
+        assert "deliberate test bug" in handle.readline().lower()
+    project = tmp_path / "project"
+    shutil.copytree(clean_copy, project)
+    subprocess.run(["patch", "-p1", "-s", "-d", str(project), "-i", os.path.join(CASES, patch)], check=True)
+    draw_blocks(project, [block])
+    rows, balances, failures = check_copy(project)
+    assert any(failure.startswith(message) for failure in failures), failures

@@ -97,7 +97,7 @@ C {lab_pin.sym} 1420 170 0 1 {name=n61 lab=ei}
 C {lab_pin.sym} 1420 140 0 1 {name=n62 lab=vss}
 T {Q2: 14 unit emitters at 3.5 mA. Units, so that the
 replica's two units set the current under mismatch} 560 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 560 340 0 0 {name=RE w=2.0e-6 l=2.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 560 340 0 0 {name=RE w=6.0e-6 l=9.15e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 310 0 1 {name=n63 lab=ei}
 C {lab_pin.sym} 560 370 0 1 {name=n64 lab=e}
 T {RE 12 ohm: DC drop for the replica
@@ -112,7 +112,7 @@ T {Snubber across Le2, 195 ohm and 0.1 pF: damps
 Le2 against the emitter node near 17 GHz when
 Q2 stops conducting, and adds less noise at 5.5 GHz
 than a plain resistor} 930 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=R2 w=4.8e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=R2 w=6.0e-6 l=2.565e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -230 0 1 {name=n69 lab=lp}
 C {lab_pin.sym} 1300 -170 0 1 {name=n70 lab=out}
 T {R2 about 123 ohm rppd: its low TC keeps the drop

@@ -35,7 +35,7 @@ C {lab_pin.sym} 780 -90 0 1 {name=l7b lab=cq3}
 C {lab_pin.sym} 740 -60 0 0 {name=l8b lab=b}
 C {lab_pin.sym} 780 -30 0 1 {name=l9b lab=out}
 C {lab_pin.sym} 780 -60 0 1 {name=l10b lab=vss}
-C {sg13g2_pr/rsil.sym} 1000 -200 0 0 {name=RC w=4.0e-6 l=17.7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1000 -200 0 0 {name=RC w=5.0e-6 l=22.44e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -230 0 1 {name=n9 lab=vdd}
 C {lab_pin.sym} 1000 -170 0 1 {name=n10 lab=cq3}
 C {sg13g2_pr/cap_cmim.sym} 1000 -40 0 0 {name=CQ model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 620 270 0 1 {name=n13 lab=cq3}
 C {lab_pin.sym} 620 330 0 1 {name=n14 lab=vss}
 T {Q3: 2 x 6 emitters at 3 mA,
 the replica's density} 660 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 620 100 0 0 {name=RK w=2.0e-6 l=50.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 620 100 0 0 {name=RK w=5.0e-6 l=126.56e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 T {176 ohm sink: 2.55 mA, with 0.45 mA
 into the mixer's 1 kohm} 650 80 0 0 0.25 0.25 {}
 C {lab_pin.sym} 620 70 0 0 {name=l11 lab=out}

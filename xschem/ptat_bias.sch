@@ -339,7 +339,7 @@ N 3720 430 3720 460 {lab=rep1_b}
 C {lab_pin.sym} 3720 460 0 1 {name=l102 lab=rep1_b}
 T {8 kohm:
 Q1's 2 kohm x 32/8} 3660 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 4160 400 0 0 {name=RE1 w=2e-6 l=14.66e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 4160 400 0 0 {name=RE1 w=10e-6 l=77.87e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N 4160 370 4160 340 {lab=rep1_e}
 C {lab_pin.sym} 4160 340 0 1 {name=l103 lab=rep1_e}
 N 4160 430 4160 460 {lab=vss}
@@ -423,7 +423,7 @@ C {lab_pin.sym} 2840 740 0 1 {name=l127 lab=vb2}
 N 2840 830 2840 860 {lab=rep2_b}
 C {lab_pin.sym} 2840 860 0 1 {name=l128 lab=rep2_b}
 T {113 kohm: Q2's 16 kohm x 7} 2780 880 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 3280 800 0 0 {name=RE2 w=2e-6 l=35.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 3280 800 0 0 {name=RE2 w=3e-6 l=53.87e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 N 3280 770 3280 740 {lab=rep2_e}
 C {lab_pin.sym} 3280 740 0 1 {name=l129 lab=rep2_e}
 N 3280 830 3280 860 {lab=vss}

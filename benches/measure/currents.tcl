@@ -92,7 +92,9 @@ proc current {sums group key} {
 }
 
 # The rail feed carries Q1's collector current and the clamp's; the limiter
-# reference returns a little to the rail, which is left out, so the figure is an upper bound.
+# reference returns a little to the rail, which is left out, so the figure is
+# an upper bound. The bias cell's own supply is all but Q2's and Q3's
+# collector currents, which reach vdd through L2 and the buffer.
 set q3_emitter [current $sums q3 ie]
 datafile::print [list \
     q1_emitter_ma [current $sums q1 ie] \
@@ -107,5 +109,6 @@ datafile::print [list \
     rep2_emitter_ma [current $sums rep2 ie] \
     rep3_emitter_ma [current $sums rep3 ie] \
     rail_feed_ma [expr {[current $sums q1 ic] + [current $sums clamp ie]}] \
-    supply_ma [expr {$supply * 1e3}]]
+    supply_ma [expr {$supply * 1e3}] \
+    bias_supply_ma [expr {$supply * 1e3 - [current $sums q2 ic] - [current $sums q3 ic]}]]
 exit 0
