@@ -20,7 +20,7 @@ all: netlist
 	done
 	@cat build/signoff/huallo.sim.*/spec/table.md
 
-check: netlist gds test signoff
+check: netlist gds decks vias test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
