@@ -39,7 +39,13 @@ CUT_RULES = {"Via1": (0.19, 0.22), "Via2": (0.19, 0.22), "Via3": (0.19, 0.22), "
 
 def _array(block, layer, x, y, columns, rows):
     size, space = CUT_RULES[layer]
-    cuts(block, layer, x, y, columns, rows, size, space)
+    # Arrays beyond 3 x 3 take the wider space across their columns (V1.b1 to V4.b1).
+    across = 0.29 if layer != "TopVia1" and columns > 3 and rows > 3 else space
+    for column in range(columns):
+        for row in range(rows):
+            cx = x + (column - (columns - 1) / 2) * (size + across)
+            cy = y + (row - (rows - 1) / 2) * (size + space)
+            block.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
 def _pad(block, layer, x, y, width, height):
@@ -77,53 +83,58 @@ def draw():
         finger = y + (1.2 if mirror else -1.2)
         for x in columns:
             for via in ("Via2", "Via3", "Via4"):
-                _array(block, via, x, y, 3, 3)
-            _pad(block, "Metal3", x, y, 1.2, 1.2)
-            _pad(block, "Metal4", x, y, 1.2, 1.2)
-            block.box("Metal5", x - 0.75, y, x + 0.75, finger)
-            _pad(block, "Metal5", x, y, 1.5, 1.2)
-            _pad(block, "Metal5", x, finger, 1.5, 0.62)
-            _array(block, "TopVia1", x, finger, 2, 1)
-        block.box("TopMetal1", 57.0, finger - 0.82, columns[-1] + 1.05, finger + 0.82)
+                _array(block, via, x, y, 4, 4)
+            for metal in ("Metal3", "Metal4", "Metal5"):
+                _pad(block, metal, x, y, 1.73, 1.52)
+            block.box("Metal5", x - 0.865, y, x + 0.865, finger)
+            _pad(block, "Metal5", x, finger, 2.3, 0.62)
+            _array(block, "TopVia1", x, finger, 3, 1)
+        block.box("TopMetal1", 57.0, finger - 0.82, columns[-1] + 1.47, finger + 0.82)
 
     # base plates: the middle rows share one, each outer row has a strip
     block.box("Metal1", ax - 22.7, ay - 1.86, ax + 22.7, ay + 1.86)
     block.box("Metal1", ax - 22.7, ay - 12.1, ax + 22.7, ay - 10.56)
     block.box("Metal1", ax - 22.7, ay + 10.56, ax + 22.7, ay + 12.1)
 
-    # base straps between the columns, down to CB
-    # The kit insets the top plate of a large cmim by 0.45 um, so the plate reaches 0.9 um into it.
+    # base straps between the columns, down to a bar across the foot
+    # The straps stay 0.8 um wide: wider ones put more on c and e than they take off b.
     for x in straps:
-        for y, count in ((ay - 11.33, 3), (ay, 6), (ay + 11.33, 3)):
+        for y, across, count, width, height in ((ay - 11.33, 6, 3, 2.34, 1.11), (ay, 5, 8, 2.21, 3.16),
+                                                (ay + 11.33, 6, 3, 2.34, 1.11)):
             for via in ("Via1", "Via2"):
-                _array(block, via, x, y, 2, count)
-            _pad(block, "Metal2", x, y, 0.7, count * 0.41 + 0.1)
-        block.box("Metal3", x - 0.4, ay + 11.9, x + 0.4, foot - 1.17)
-        for via in ("Via3", "Via4"):
-            _array(block, via, x, foot, 2, 6)
-        _pad(block, "Metal4", x, foot, 0.8, 2.34)
-        _pad(block, "Metal5", x, foot, 0.8, 2.34)
-        _array(block, "TopVia1", x, foot, 1, 3)
-    block.box("TopMetal1", ax - 18.1, ay - 20.5, ax + 18.1, foot + 1.47)
+                _array(block, via, x, y, across, count)
+            for metal in ("Metal2", "Metal3"):
+                _pad(block, metal, x, y, width, height)
+        block.box("Metal3", x - 0.4, foot + 4.0, x + 0.4, ay + 11.33)
+        block.box("Metal3", x - 1.2, foot + 3.0, x + 1.2, foot + 4.9)
+
+    # foot bar onto CB
+    # The bar stays 0.7 um clear of the substrate taps' Metal5 and 0.6 um off CB's bottom plate.
+    # The kit insets the top plate of a large cmim by 0.45 um, so the TopMetal1 plate reaches
+    # 0.9 um into it.
+    block.box("Metal3", ax - 18.8, foot + 1.85, ax + 18.8, foot + 3.3)
+    plates(block, ax - 18.8, foot - 2.75, ax + 18.8, foot + 1.85, "Metal3", "Metal5")
+    for index in range(45):
+        _array(block, "TopVia1", ax + 0.84 * (index - 22), foot - 0.4, 1, 5)
+    block.box("TopMetal1", ax - 19.4, ay - 20.5, ax + 19.4, foot + 2.3)
 
     # collectors: a stack at every facing pair into a Metal5 bar a gap, out on TopMetal1
-    # Via arrays stay at three columns: a larger array needs the wider V1.b1 spacing. Each bar
-    # is narrow over the half that carries little current, to keep c off e.
+    # Each bar is narrow over the half that carries little current, to keep c off e and b.
     for y in gaps:
         for x in columns:
-            block.box("Metal1", x - 0.6, y - 2.32, x + 0.6, y + 2.32)
+            block.box("Metal1", x - 0.35, y - 2.32, x + 0.35, y + 2.32)
             for via in ("Via1", "Via2", "Via3", "Via4"):
-                _array(block, via, x, y, 3, 4)
-            for metal in ("Metal2", "Metal3", "Metal4"):
-                _pad(block, metal, x, y, 1.2, 1.52)
-        block.box("Metal5", columns[0] - 0.75, y - 0.8, ax, y + 0.8)
-        block.box("Metal5", ax, y - 1.5, ax + 28.3, y + 1.5)
-        _array(block, "TopVia1", ax + 26.3, y, 4, 3)
+                _array(block, via, x, y, 2, 4)
+            for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+                _pad(block, metal, x, y, 0.7, 1.52)
+        block.box("Metal5", columns[0] - 0.35, y - 0.5, ax, y + 0.5)
+        block.box("Metal5", ax, y - 1.2, ax + 28.3, y + 1.2)
+        _array(block, "TopVia1", ax + 26.3, y, 4, 2)
     block.box("TopMetal1", ax + 24.3, gaps[0] - 1.5, ax + 28.3, gaps[1] + 1.5)
-    block.box("TopMetal1", ax + 24.3, ay - 1.5, 131.0, ay + 1.5)
+    block.box("TopMetal1", ax + 24.3, ay - 2.0, 131.0, ay + 2.0)
 
     # substrate ring to the CB bottom plate
-    for offset in (-20.0, -10.0, 10.0, 20.0):
+    for offset in (-22.0, -20.0, 20.0, 22.0):
         block.via(ax + offset, ay - 13.12, "Metal1", "Metal5")
         block.box("Metal5", ax + offset - 0.5, ay - 13.33, ax + offset + 0.5, ay - 19.5)
 

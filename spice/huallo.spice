@@ -6,7 +6,7 @@ l1 a mid {ind}
 r1 mid b {2 * 3.14159265 * 5.5e9 * ind / 10}
 .ends coil
 
-.subckt huallo rfin rfout pd vdd vss le=4n l1=4.5n l2=0.6n le2=1.8n
+.subckt huallo rfin rfout pd vdd vss le=4n l1=4.52n l2=0.6n le2=1.8n
 xcb rfin e c rail vb1 lim vdd vss cb_stage
 xle e ret coil ind={le}
 * Q1's current is read here, outside the drawn core
