@@ -7,11 +7,14 @@ and the specification followed. Nothing in either review was simulated. A
 third review read the first chain's netlists and decks, repeated its
 clean-clone CI run and ran single benches on copies of its netlists. The
 tables keep each fault that held, its failing case, its severity, the fix, and
-the bench or run that covers it with the result measured here. All results are
-schematic figures, and each names its run: the whole ``signoff run
-signoff/huallo.toml``, or ``make records``, which writes
+the bench or run that covers it with the result measured here. The results of
+the first three tables are schematic figures, and each names its run: the
+whole ``signoff run signoff/huallo.toml``, or ``make records``, which writes
 ``doc/records.txt``. The first two tables give the first chain's results, and
-the third those of the revised circuit.
+the third those of the revised circuit. A fourth review read the drawn core's
+layout, extracted netlists and decks, counted cuts and metal at each current
+path and reran the extracted rf bench with the counted resistance inserted;
+its table gives results on the repaired core, extracted.
 
 First review
 ------------
@@ -303,3 +306,142 @@ numerical floor, which puts IIP3 above about -4 dBm, and at -30 dBm the
 limiter already conducts. This is a listed miss of C7 at slow_cold. The
 worst intercept over the corners is -9.4 dBm at slow_hot, against the
 specification's -14 dBm for the model.
+
+
+Review of the drawn core
+------------------------
+
+Results are from the clean-clone CI run of commit b5281ee (``make check``:
+``make vias``, the tests and ``signoff run`` of all five configurations), on
+the extracted core unless named otherwise, at tt / slow_hot / slow_cold /
+fast_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - D1
+     - The core's currents passed single cuts that the capacitance-only
+       extraction does not see: about 11 ohm in Q1's emitter, 29 ohm to Q1's
+       base bypass, 11 ohm around RE, a 0.3 um strip into R2 and single-cut
+       chains in the replicas. With the counted resistance inserted, nf at tt
+       read 5.00 dB and S11 -8.4 dB.
+     - High
+     - Every path drawn to a budget of cuts and metal: a stack at every unit
+       of Q1 into TopMetal1 fingers, the base straps on one foot bar, RE,
+       R2, RC and RK widened and longer in proportion, the replicas matched
+       to their stages. ef_buffer drawn the same way.
+     - ``make vias``: every path within its budget and the kit's current
+       limits (Q1's emitter 0.172 ohm, base 0.200 ohm, Q2's emitter 0.629
+       ohm; the README gives the table). rf_wired: nf 3.37 / 3.93 / 3.49 /
+       2.87 dB, S11 -16.5 / -15.3 / -11.9 / -19.0 dB, gain 17.9 / 17.3 /
+       17.3 / 16.7 dB; rin_wired 46.3 to 55.5 ohm over 30 samples. ``make
+       records-rc`` (Magic's "rc"): nf 5.14 / 6.19 / 5.34 / 4.49 dB, S11
+       -8.0 / -8.6 / -8.0 / -7.2 dB. Its netlist joins Q1's 32 bases at one
+       node of the device region and reaches CB through one 34.6 ohm piece,
+       where the check counts 0.200 ohm of drawn cuts and metal. With only
+       cb_stage in "rc", nf at tt reads 4.80 dB. Where Magic's 34.6 ohm
+       comes from was not traced further; this stays open in the README.
+   * - D2
+     - The three block rows stood on the pending list as tool faults, while
+       each block configuration listed all four blocks.
+     - High
+     - Each block configuration lists its own block alone, and its deck
+       (``make decks``) includes the other three as schematics.
+     - cb_stage s11 -11.9 dB, ce_stage gain 15.1 dB, ptat_bias rin 47.1 to
+       56.2 ohm, each judged on its extraction, SIGNOFF PASS. The three rows
+       left the pending list.
+   * - D3
+     - No row of the main configuration was judged extracted while ef_buffer
+       was a schematic.
+     - Medium
+     - ef_buffer drawn, with its own configuration and row (the buffer's
+       own peaking).
+     - ef_buffer SIGNOFF PASS, 0.055 dB at most. The main configuration
+       judges every row on the extraction of the four blocks (SIGNOFF OPEN,
+       open only on the model's two rows).
+   * - D4
+     - ``benches/blocks`` held two stale decks that nothing ran.
+     - Low
+     - Removed.
+     - The tree.
+   * - D5
+     - The tran windows left 0.35 us after the pd release, against the
+       start-up row's 1 us.
+     - Low
+     - The supply ramp and the pd release each have 1 us before the window
+       that reads their settled point, and the tone starts 1 us after the
+       release.
+     - tran: start-up 0.24 / 0.33 / 0.32 / 0.17 us, all other tran rows
+       met. The huallo configuration took 639 s in CI, which ran 749 s in
+       all.
+   * - D6
+     - The limiter reference was thought to run at nanoamps, within reach of
+       a junction leak.
+     - Low
+     - None needed: each of its 160 emitters runs near QL's 30 nA, so the
+       reference carries about 5 uA in all.
+     - ``make records-lim``: QL idles at 37.60 nA at slow_hot and reads
+       37.595 and 37.612 nA with 1 nA drawn from lim and fed into it, and
+       26.20 to 26.22 nA at fast_cold. nf and S11 do not move in the
+       fourth digit. 1 uA drawn moves QL to 29.3 nA, which shows the source
+       acts.
+   * - D7
+     - One layout script of 917 lines for three blocks.
+     - Style
+     - One script a block under ``layout/``, with the shared helpers in
+       ``layout/common.py``.
+     - The split drew GDS identical to the old script's (XOR empty on every
+       layer), before the repair.
+   * - D8
+     - A budget spent on cuts alone, and a check that could pass with about
+       1 ohm of metal in the path.
+     - High
+     - Each budget splits into cuts and metal, and the check sums squares
+       segment by segment, each with its share of the current.
+     - ``tests/test_vias.py``: a strip and stacks drawn by the test give
+       their resistance and current density exactly. On the layout drawn at
+       b267ff1 the check counts Q1's emitter at 12.3 ohm, its base at 31.9
+       ohm and Q2's emitter at 11.3 ohm, within 20% of the review's 11, 29
+       and 11 ohm.
+   * - D9
+     - The noise aims did not add up, and no run carried the counted
+       resistance.
+     - High
+     - The capacitance-only aim at slow_hot is 3.80 dB, and rf_wired and
+       rin_wired put the counted resistance back at the corner's temperature
+       and resistance corner, held by rows of our own.
+     - nf at slow_hot 3.89 dB on the extraction, against the 3.80 dB aim
+       (missed after three attempts, listed in the design failures), and
+       3.93 dB wired, against 4.0 dB (met).
+   * - D10
+     - Currents below what the circuit draws, and contacts and resistor
+       heads left out.
+     - High
+     - ``make currents`` takes the largest current of each path over the
+       four corners and five crossings from operating points, and the
+       check adds 10%. Heads are segments of their own, counted at one
+       contact each 0.34 um of bar.
+     - ``build/currents.txt``: Q1 0.874 mA and Q2 4.42 mA at fast_hot, the
+       supply 9.81 mA. The heads of RE, R2, RC and RK carry 0.26 to 0.29 mA
+       a contact.
+   * - D11
+     - The 1/gm guard could not see the replica balance.
+     - Medium
+     - The check compares each replica's resistance over its unit ratio with
+       its stage's, and rin runs on the wired netlist too.
+     - Q1's replica 0.171 ohm against 0.172 ohm, Q2's 0.252 against 0.629
+       ohm (within 0.3 and 0.4 ohm). The planted case that leaves the
+       replica's far head at one cut a level fails the check. rin_units
+       46.6 to 55.0 ohm, at least 2.5 ohm from each limit.
+   * - D12
+     - The two-tone remedy at slow_cold was already in the deck, and the
+       model's CI cost was open.
+     - Medium
+     - Belongs to the model, which is not built yet.
+     - Open, on the pending list with the model.

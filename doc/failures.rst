@@ -270,3 +270,79 @@ TM1.b and LVS, because the cmim PCell insets its TopMetal1 plate by 0.45 um
 from 45 um upwards (0.02 um at 5 um). The strap now runs 0.9 um into the
 plate. In ptat_bias, abutting ptap1 strips failed Cnt.b at their corners, so
 the substrate rings and tap rows are drawn from Activ, pSD, Cont and Metal1.
+
+Repair of the drawn core
+------------------------
+
+Single cuts in the current paths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn core passed DRC and LVS and met every row on its
+capacitance-only extraction, but its paths crossed single cuts that the
+extraction does not see. Counted from the GDS by ``layout/vias.py``, Q1's
+emitter had 12.3 ohm (one Via4 and one TopVia1 at the array's centre), its
+base 31.9 ohm and Q2's emitter 11.3 ohm, and the via carrying Q1's emitter
+current ran at 2.4 times its limit. Put back into the extracted netlist, Q1's
+emitter alone took nf at tt from 3.28 to 4.14 dB. Every path is now drawn to
+a budget of cuts and metal, with a stack at every unit of Q1 and Q2, and the
+check and the wired benches run in CI.
+
+Resistor heads counted as one contact
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's rsil and rppd PCells draw each head as one long contact bar. The
+first version of the check counted such a bar as one contact of 17 ohm and
+0.3 mA, which put 34 ohm into each replica's path and failed every head. A
+head is now a segment of its own, counted as one contact each 0.34 um of bar
+for its current, with its resistance left to the resistor's model, which
+already holds it. RE, R2, RK and RC grew wider and longer in proportion so
+that their heads hold their current, and RE1 and RE2 in the replicas grew
+the same way, each with its value kept to 0.1% by the model's formula.
+
+Device currents under bracketed names
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.options savecurrents`` saves no current for a device whose instance name
+holds brackets, such as the replica units ``xqr1[0]``, and a probe of one
+stops ngspice. The currents bench prints the table of ``show q : ic ie``
+instead, whose names ngspice cuts to about twenty characters, and
+``benches/measure/currents.tcl`` groups the devices by name prefixes that
+stay inside that width and checks the number of units in each group.
+
+The tank after the repair
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stacks, fingers and foot bar of cb_stage added 7 fF to Q1's collector and
+13 fF to its emitter, in all, and the tank moved down. L1 is 4.52 nH now. The
+smaller coil has a lower parallel resistance at the same Q, so its loss rose to
+0.23 of F - 1 at slow_hot and 5.15 GHz, against 0.19 on the schematic, and
+the capacitance-only noise figure at slow_hot is 3.887 dB, against an aim of
+3.80 dB. Attempts, each at slow_hot on the capacitance-only extraction:
+
+1. L1 from 4.3 to 4.7 nH on the first repaired layout: 3.98, 3.90, 3.92 and
+   3.96 dB at 4.3, 4.45, 4.6 and 4.7 nH, with S11 at slow_cold -12.0 to
+   -11.4 dB.
+2. Le at 3.5 and 4.5 nH with L1 at 4.5 nH: 3.85 and 3.94 dB, but with RE1
+   unchanged Q1's current moved with Le's resistance. Le at 3.6 nH with RE1
+   scaled to copy it gained 0.01 dB on the schematic and moved rin at tt by
+   1 ohm, so Le stays at 4 nH.
+3. cb_stage redrawn for less capacitance on c (narrower collector bars, a
+   2 x 4 stack a unit): c fell from 39.5 to 36.3 fF in all and the figure
+   from 3.905 to 3.887 dB with L1 retuned, but a base foot bar and larger
+   emitter stacks, which the wired figure needed, took back most of the gain
+   on e.
+
+The best is 3.887 dB, and the specification's 4.0 dB holds there, on the
+extraction and with the wiring put back (3.926 dB). Most of c is now inside
+the npn13G2 cells and between each cell's own collector and emitter.
+
+Wired noise figure at slow_hot over the limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the first repaired layout the wired bench read 4.012 dB at slow_hot, over
+the 4.0 dB limit. Taking each path out of the wired netlist in turn showed
+Q1's base (0.443 ohm of cuts, mostly seven foot stacks of 12 cuts and three
+TopVia1) worth 0.096 dB and Q1's emitter 0.048 dB. The seven straps now land
+on one bar across the array's foot with about 780 cuts a level and 225
+TopVia1, and the emitter stacks are 4 x 4 with three TopVia1: the base is
+0.200 ohm and the emitter 0.172 ohm, and the wired figure is 3.926 dB.

@@ -19,10 +19,11 @@ the mixer (200 fF in parallel with 1 kohm).
                                ^ pd
 ```
 
-The four coils (Le 4 nH, L1 4.7 nH, L2 0.6 nH and Le2 1.8 nH) are lumped
+The four coils (Le 4 nH, L1 4.52 nH, L2 0.6 nH and Le2 1.8 nH) are lumped
 models with a Q of 10 at 5.5 GHz, in the top level `spice/huallo.spice`,
-outside the blocks. L1 was 5.3 nH until the core was drawn, and the extracted
-capacitance on Q1's collector moved the tank down by 0.35 GHz.
+outside the blocks. L1 was 5.3 nH on the schematic. The drawn core's
+capacitance on Q1's collector moved the tank down, to 4.7 nH for the first
+layout and 4.52 nH once its paths were widened for their currents.
 
 A single-emitter device QL on Q1's collector limits the tank's downward swing,
 because Q2 cuts off when the tank is low. QL idles near 30 nA and takes about
@@ -55,139 +56,237 @@ have a `lim` port for the limiter's reference.
 
 ## Layout
 
-cb_stage, ce_stage and ptat_bias are drawn by one KLayout script,
-`layout/huallo_core.py`, with the kit's PCells (library SG13_dev). `make gds`
-writes `build/gds/CELL.gds`, and `make layout-png` draws the three blocks side
-by side into `doc/layout.png`. Every npn13G2 unit is its own PCell, and every
-port is a labelled pin on metal at the block's edge. The coils stay in the top
-level.
+All four blocks are drawn in KLayout with the kit's PCells (library SG13_dev),
+one short script a block (`layout/cb_stage.py`, `ce_stage.py`, `ef_buffer.py`
+and `ptat_bias.py`), which share the layer map and a few via and ring helpers
+in `layout/common.py`. `make gds` writes `build/gds/CELL.gds`, and `make
+layout-png` draws the four blocks side by side into `doc/layout.png`. Every
+npn13G2 unit is its own PCell, and every port is a labelled pin on metal at
+the block's edge. The coils stay in the top level.
 
-![Drawn core: cb_stage, ce_stage and ptat_bias](doc/layout.png)
+![Drawn core: cb_stage, ce_stage, ef_buffer and ptat_bias](doc/layout.png)
+
+Every path that carries a bias current, and every RF node, is drawn as wide
+metal with via arrays sized by its current and by a series resistance budget,
+because the capacitance-only extraction sees neither (see "Current paths"
+below). A single cut costs 9 ohm, which in Q1's emitter is in series with the
+50-ohm source.
 
 In cb_stage, Q1's 32 units form a 4 x 8 array in a contacted substrate ring,
-with every second row mirrored. The emitter comes in on TopMetal1 from the DC
-block's top plate to the array's centre and feeds four row bars from their
-middle, and the collector leaves on TopMetal2 from the centre, so the feeds
-are mirrored in both axes. The emitter strap differs by at most 1.7 ohm
-between units, against 1.6 kohm of 1/gm per unit. The base bypass CB sits
-under the array, the DC block and rail bypass on the pad side, and QL with CL
-next to the collector exit.
+with every second row mirrored. Each unit's emitter rises through its own
+stack (the PCell's eight Via1 cuts, then 4 x 4 cuts at Via2 to Via4 and three
+TopVia1) into one TopMetal1 finger a row, and the four fingers run straight
+from the DC block's top plate. The fingers sit 1.2 um off their rows, away from
+the collector bars, to keep the collector's capacitance to the emitter down.
+The base plates are picked up by seven Metal3 straps between the columns,
+which land on one bar across the foot of the array. That bar goes up to a
+TopMetal1 plate on CB through about 780 cuts a level and 225 TopVia1. The
+collectors of each facing pair of rows rise through a 2 x 4 stack at each
+facing pair of units to a Metal5 bar, and the bars leave on TopMetal1 at the right edge. The DC block
+and rail bypass sit on the pad side, CB under the array, and QL with CL next
+to the collector exit.
 
 In ce_stage, Q2 is two mirrored rows of seven units whose collectors share a
-plate between the rows, tapped at the centre and taken out on Metal5 toward
-the buffer. The base straps are fed at the centre line from the tap
-capacitors on the left edge, and the emitter straps are tapped symmetrically
-and run down to RE and the e pin.
+Metal2 plate between the rows. R2 stands at the end of that plate, so Q2's
+collector current never leaves wide metal, and out and lp are pins on the
+right edge. The base straps are fed at the centre line from the tap capacitors
+on the left edge. The emitter bars run down onto a Metal1 to Metal3 plate over
+RE's upper head. RE (rsil, 6 um wide) lies below the array, and its lower head
+carries the e pin.
+
+In ef_buffer, Q3's two Nx=6 devices stand side by side in one substrate ring,
+with CQ and CC on the left, RC standing above Q3 and the sink RK along the
+bottom edge. The emitters rise to a Metal3 bar that drops to RK's head and to
+the out pin on the right edge.
 
 In ptat_bias the delta-VBE core and the slave are one 4 x 19 array: QB and QS
 in a mirrored checkerboard, QA in the middle column and a dummy column at
-each end. Q1's replica row (8 units, then Q2's 2 and Q3's 1, with dummies
-between the groups) lies directly under the core at the same unit size. The
-two R_ptat sections are two equal segments each, side by side next to the
-core. In the pgate row, four MB1 units flank MP1 and MP2 on each side. In the
-two sgate rows, MB2 and MB3 units alternate two to one, symmetric about MD.
-Each row has its own NWell and ntap row.
-The limiter reference (16 units of Nx=10) and the rail clamp are at the
-bottom. Nets shared between groups run on Metal3 spines in a channel at the
-left edge, where the bias outputs leave. The 12 dummies have every terminal
-on vss, so LVS leaves them out.
+each end. The replica row (Q1's 8 units, Q3's one, then Q2's two, with dummies
+between the groups) lies directly under the core at the same unit size, and
+each replica sits over its emitter resistor. The replicas' emitters come down
+on Metal2 straps to a plate over the resistor's near head, and the far heads
+rise through via towers to a TopMetal1 vss main. The two R_ptat sections are
+two equal segments each, side by side next to the core. In the pgate row,
+four MB1 units flank MP1 and MP2 on each side. In the two sgate rows, MB2 and
+MB3 units alternate two to one, symmetric about MD. Each row has its own
+NWell and ntap row, and a TopMetal1 vdd main feeds the rail feed MF and the
+sgate rows. MF feeds a plate over RF's head, and rail leaves on TopMetal1 at
+the right edge. The limiter reference (16 units of Nx=10) and the rail clamp
+are at the bottom. Other nets shared between groups run on Metal3 spines in a
+channel at the left edge, where the bias outputs leave. The 12 dummies have
+every terminal on vss, so LVS leaves them out.
 
 | Block | Size (um) | Area (um2) | Wiring (fF) | DRC | LVS |
 |---|---|---|---|---|---|
-| cb_stage | 131.0 x 124.1 | 16257 | 170.2 | 0 errors | match |
-| ce_stage | 56.5 x 29.0 | 1638.5 | 88.2 | 0 errors | match |
-| ptat_bias | 168.9 x 210.2 | 35503 | 1881.2 | 0 errors | match |
+| cb_stage | 131.0 x 124.1 | 16257 | 202.9 | 0 errors | match |
+| ce_stage | 65.0 x 35.0 | 2275 | 100.8 | 0 errors | match |
+| ef_buffer | 135.0 x 51.0 | 6885 | 167.0 | 0 errors | match |
+| ptat_bias | 169.4 x 225.0 | 38115 | 2100.5 | 0 errors | match |
 
 Area and wiring are signoff's CELL.area_um2 and CELL.wiring_fF, and DRC and
-LVS its checks, from `signoff run` on each block's configuration at commit
-ecabf8c. The wiring of the RF nets against the wire loads that the
-schematics estimated is below, from `make wiring` at the same commit (the
-extracted capacitors of each net, to vss and in all, which also counts
-coupling to other nets).
+LVS its checks, from the clean-clone CI run of b5281ee. The wiring of the
+RF nets against the wire loads that the schematics estimated is below, from
+`make wiring` at the same commit (the extracted capacitors of each net, to vss
+and in all, which also counts coupling to other nets).
 
 | Net | Estimated (fF) | To vss (fF) | In all (fF) |
 |---|---|---|---|
-| cb_stage rfin | 30 | 30.8 | 34.7 |
-| cb_stage e | 10 | 22.4 | 46.7 |
-| cb_stage c | 10 | 18.2 | 29.2 |
-| cb_stage b | 2 | 37.4 | 51.3 |
+| cb_stage rfin | 30 | 30.7 | 34.8 |
+| cb_stage e | 10 | 20.1 | 59.4 |
+| cb_stage c | 10 | 18.9 | 36.3 |
+| cb_stage b | 2 | 53.8 | 81.8 |
 | ce_stage in | 0 | 0.9 | 2.7 |
-| ce_stage b | 10 | 14.2 | 27.6 |
-| ce_stage ei | 2 | 9.2 | 30.9 |
-| ce_stage out | 10 | 9.1 | 21.9 |
-| ptat_bias vb1 | 10 | 19.7 | 119.3 |
-| ptat_bias vb2 | 10 | 30.1 | 203.1 |
-| ptat_bias vb3 | 10 | 19.4 | 178.7 |
-| ptat_bias lim | 10 | 48.6 | 160.1 |
+| ce_stage b | 10 | 14.0 | 27.8 |
+| ce_stage ei | 2 | 11.1 | 33.6 |
+| ce_stage out | 10 | 10.7 | 23.5 |
+| ef_buffer bi | 10 | 16.1 | 20.0 |
+| ef_buffer b | 2 | 3.2 | 10.4 |
+| ef_buffer out | 10 | 5.4 | 20.3 |
+| ptat_bias vb1 | 10 | 20.1 | 125.6 |
+| ptat_bias vb2 | 10 | 28.1 | 207.6 |
+| ptat_bias vb3 | 10 | 19.3 | 181.7 |
+| ptat_bias lim | 10 | 48.7 | 168.7 |
+| ptat_bias rail | 10 | 59.9 | 166.1 |
 
-The estimates held for rfin and ce_stage's output, but Q1's emitter and
-collector carry two to three times theirs, mostly from the DC block's plate
-edge and the emitter bars of 32 units. The bias cell's nets carry far more,
-mostly coupling inside the mirror rows and the limiter array, which is
-harmless on DC nets but slowed the pd buffer (see `doc/failures.rst`).
+Q1's emitter and collector carry two to four times the estimate, from the
+stacks at every unit, the fingers and the DC block's plate edge, and the base
+carries the foot bar's plate. Each extra femtofarad on c moves the tank down,
+which is why L1 went from 4.7 to 4.52 nH with the repair. The bias cell's nets
+carry far more, mostly coupling inside the mirror rows and the limiter array,
+which is harmless on DC nets.
 
 Each block also has a configuration of kind analog (`signoff/cb_stage.toml`,
-`ce_stage.toml` and `ptat_bias.toml`) with its locked row: s11, gain and rin.
-They run DRC, LVS and the extraction of their block, and the bench with the
-other blocks as schematics. signoff counts such a row as extracted only when
-every cell of the bench is drawn, and ef_buffer is not, so the three rows
-stay open with a 'tool:' reason on the pending list. The same rows on the
-whole extracted core, in `signoff/huallo.toml`, stand in for them and are
-met.
+`ce_stage.toml`, `ef_buffer.toml` and `ptat_bias.toml`) that lists that block
+alone. It runs DRC, LVS and the extraction of its block, and one bench whose
+deck (`build/benches/BENCH_BLOCK.sp`, written by `make decks`) includes the
+other three blocks as schematics with their wire loads. The locked rows are
+s11 for cb_stage, gain for ce_stage and rin for ptat_bias, and ef_buffer has a
+row of our own, the buffer's own peaking at most 0.5 dB.
+
+## Current paths
+
+The paths of the budget table are listed by hand beside each block, in
+`layout/BLOCK.paths.toml`: each path is a chain of segments, a box on a metal
+with the direction of its current, or a box on a cut level, each with its
+share of the path's current and the number of copies. `make vias` runs
+`layout/vias.py`, which reads the GDS, counts the cuts a level inside each cut
+box, and sums the squares of each metal box from cross-sections of the drawn
+metal. A path's resistance is the sum over its segments of R times the
+square of the share, which gives R / n for n equal branches. The check fails
+on a path over its budget, a cut or a metal line over the kit's current limit,
+a box with no metal across it or no cut in it, a path of the budget table that
+is not listed, and a replica whose resistance over its unit ratio is not within
+0.3 ohm (Q1) or 0.4 ohm (Q2) of its stage's path. The kit's figures are those
+of the SG13G2 Process Specification, sections 2.14 and 2.15, and of the kit's
+Magic extraction rules (typical): 17 ohm a contact, 9 ohm a Via1 to Via4 cut,
+2.2 ohm a TopVia1, 110 and 88 milliohm a square on Metal1 and Metal2 to
+Metal5, 18 on TopMetal1. A resistor head is one contact bar in the kit's
+PCells. It is counted as one contact each 0.34 um of its length for the
+current, an estimate and not a rating of the kit, and its resistance is left
+to the resistor's model, which holds it.
+
+The currents are the largest of any corner or crossing plus 10%, which
+`make currents` takes from operating points of the schematic (`benches/currents.sp`
+at the four corners and five crossings) into `build/currents.txt`. Nothing
+there is copied by hand. The bias cell's mains carry the supply current less
+Q2's and Q3's collector currents, which reach vdd through L2 and the buffer.
+
+The paths at commit b5281ee, from `make vias` (typical resistance at 27 C;
+the current is the run's largest plus 10%, with its corner; the worst load is
+the most loaded cut, contact or line of the path against the kit's limit):
+
+| Path | Block | Current (mA) | Cuts (ohm) | Metal (ohm) | Budget, cuts + metal (ohm) | Worst load |
+|---|---|---|---|---|---|---|
+| Q1 emitter: DC block's plate to the units | cb_stage | 0.958 (fast_hot) | 0.111 | 0.061 | 0.3 + 0.2 | 1% |
+| Q1 base: plates to CB | cb_stage | 0.003 (slow_hbt_hot) | 0.070 | 0.130 | 0.6 + 0.4 | 0% |
+| Q1 collector: units to the c pin | cb_stage | 0.957 (fast_hot) | 0.419 | 0.447 | 0.5 + 0.5 | 12% |
+| Q2 emitter: bars to RE and the e pin | ce_stage | 4.865 (fast_hot) | 0.355 | 0.274 | 0.5 + 0.5 | 94% (RE's heads) |
+| Q2 collector: plate to R2 and out | ce_stage | 4.860 (fast_hot) | 0.172 | 0.398 | 1 + 1 | 94% (R2's head) |
+| Q3 collector: vdd through RC | ef_buffer | 4.170 (fast_cold) | 0.467 | 0.286 | 1 + 1 | 97% (RC's heads) |
+| Q3 emitter: units to out | ef_buffer | 4.172 (fast_cold) | 0.049 | 0.330 | 1 + 1 | 60% |
+| Q3 sink: out to RK | ef_buffer | 3.687 (fast_cold) | 0.214 | 0.037 | 1 + 1 | 86% (RK's head) |
+| Q1's replica emitters to vss | ptat_bias | 0.238 (fast_hot) | 0.352 | 0.332 | 2.0 + 1.2 | 3% |
+| Q2's replica emitters to vss | ptat_bias | 0.700 (fast_hot) | 1.033 | 0.731 | 7 + 7 | 28% |
+| Rail feed | ptat_bias | 1.064 (fast_cold) | 0.404 | 0.081 | 0.5 + 0.5 | 5% |
+| vdd main | ptat_bias | 2.407 (fast_hot) | 0.111 | 0.126 | 0.5 + 0.5 | 69% |
+| vss main | ptat_bias | 2.407 (fast_hot) | 0.272 | 0.131 | 0.5 + 0.5 | 12% |
+
+Q1's replica reads 0.171 ohm over its ratio of 4 against 0.172 ohm of Q1's
+emitter path, and Q2's 0.252 ohm over its ratio of 7 against 0.629 ohm,
+within 0.3 and 0.4 ohm. The replicas are trimmed by the Via1 columns at their
+resistors' near heads (`RE1_HEAD_COLUMNS` and `RE2_HEAD_COLUMNS` in
+`layout/ptat_bias.py`). The drawn heads of RE, R2, RC and RK run closest to
+their limit, at 0.26 to 0.29 mA a contact by the pitch estimate.
+
+The wired benches `rf_wired` and `rin_wired` (`benches/wired.tcl`) take
+signoff's extracted netlist and put each path back as one resistor between
+its net and the device terminals behind it (Q1's emitters, for example). They
+scale the typical figures to the corner: cuts by 2.22 and metal by 1.17 at the
+kit's high-resistance corner (wcs), 0.56 and 0.83 at the low one (bcs), and
+both by 0.345% a kelvin from 27 C, which is metal's 20% at 85 C. They then
+run the rf and rin decks, and rows of our own hold them to the
+specification's limits.
 
 ## Results
 
 The schematic columns are from `signoff run signoff/huallo.toml` at commit
 7d74a8c, with estimated wire loads and the coils of that time (L1 5.3 nH). The
-extracted columns are from the same command at commit ecabf8c, with
-cb_stage, ce_stage and ptat_bias extracted from their layout (capacitance
-only) and ef_buffer still a schematic with its wire loads. signoff labels the
-extracted figures "met on the schematic", because ef_buffer is in every
-bench. The rin rows are the range of 30 mismatch samples at tt.
+extracted columns are from the clean-clone CI run of commit b5281ee, in which
+signoff extracted all four blocks from their layout (capacitance only) and
+judged every row on the extraction. The wired columns are the rf_wired and
+rin_wired benches of the same run: the extracted netlist with the counted
+resistance of every path put back at the corner's temperature and resistance
+corner. The rin rows are the range of 30 mismatch samples at tt.
 
-| Row | Limit | Schematic tt | slow_hot | slow_cold | fast_cold | Extracted tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|---|---|---|---|
-| Noise figure, worst in band (dB) | at most 4.0 | 3.13 | 3.71 | 3.28 | 2.61 | 3.28 | 3.83 | 3.41 | 2.78 |
-| S11, worst in band (dB) | at most -9 | -17.8 | -17.0 | -13.5 | -22.7 | -17.1 | -15.8 | -12.3 | -20.7 |
-| Gain into the mixer, lowest in band (dB) | at least 12 | 19.9 | 18.4 | 18.4 | 18.7 | 18.7 | 17.7 | 17.7 | 17.4 |
-| Input 1/gm, 30 samples (ohm) | 42.5 to 57.5 | 46.4 to 54.6 | | | | 44.2 to 56.4 | | | |
-| Input 1/gm, QA as four devices (ohm) | 42.5 to 57.5 | | | | | 46.0 to 54.6 | | | |
-| Supply power (mW) | at most 14 | 12.4 | | | | 12.4 | | | |
-| Stability factor mu, smallest | above 1 | 1.13 | 1.10 | 1.13 | 1.17 | 1.13 | 1.10 | 1.13 | 1.17 |
-| Largest Vce, any state (V) | at most 1.6 | 1.515 | 1.443 | 1.449 | 1.587 | 1.510 | 1.454 | 1.436 | 1.588 |
-| Largest Vce while biased (V) | at most 1.4 | 1.310 | 1.249 | 1.332 | 1.380 | 1.295 | 1.235 | 1.318 | 1.355 |
-| Peaking, 10 to 30 GHz over in-band (dB) | at most 0 | -16.1 | -15.2 | -16.3 | -14.3 | -16.7 | -16.3 | -17.5 | -15.1 |
-| Buffer's own peaking (dB) | at most 0.5 | 0.009 | 0.036 | 0.011 | 0.001 | 0.011 | 0.038 | 0.012 | 0.001 |
-| Output ripple, no input (mV) | at most 1 | 0.029 | 0.038 | 0.030 | 0.021 | 0.035 | 0.044 | 0.021 | 0.023 |
-| Ripple decay after a kick | at most 0.5 | 0.009 | 0.012 | 0.008 | 0.006 | 0.010 | 0.015 | 0.027 | 0.005 |
-| Transient gain, -30 dBm tone (dB) | at least 12 | 20.9 | 19.7 | 19.6 | 20.5 | 20.1 | 19.1 | 18.9 | 19.5 |
-| Start-up (us) | at most 1 | 0.17 | 0.20 | 0.22 | 0.14 | 0.24 | 0.32 | 0.32 | 0.17 |
-| Supply current in power-down (uA) | at most 10 | 2.26 | 3.16 | 2.35 | 2.74 | 3.83 | 7.87 | 4.60 | 4.54 |
-| Q2 collector above base, idle (V) | at least 0.05 | 0.173 | 0.135 | 0.132 | 0.240 | 0.174 | 0.137 | 0.133 | 0.241 |
-| Q3 collector above base, idle (V) | printed only | 0.144 | 0.113 | 0.106 | 0.183 | 0.144 | 0.113 | 0.106 | 0.184 |
-| rfout DC level, idle (V) | at least 0.35 (0.42 at tt) | 0.442 | 0.445 | 0.375 | 0.441 | 0.442 | 0.445 | 0.375 | 0.440 |
-| IIP3 on the model (dBm) | at least -14 | not built | | | | not built | | | |
-| Model gain against transistors (dB) | at most 0.5 | not built | | | | not built | | | |
+| Row | Limit | Schematic tt | slow_hot | slow_cold | fast_cold | Extracted tt | slow_hot | slow_cold | fast_cold | Wired tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Noise figure, worst in band (dB) | at most 4.0 | 3.13 | 3.71 | 3.28 | 2.61 | 3.36 | 3.89 | 3.48 | 2.87 | 3.37 | 3.93 | 3.49 | 2.87 |
+| S11, worst in band (dB) | at most -9 | -17.8 | -17.0 | -13.5 | -22.7 | -16.4 | -15.1 | -11.8 | -19.0 | -16.5 | -15.3 | -11.9 | -19.0 |
+| Gain into the mixer, lowest in band (dB) | at least 12 | 19.9 | 18.4 | 18.4 | 18.7 | 18.0 | 17.6 | 17.5 | 16.7 | 17.9 | 17.3 | 17.3 | 16.7 |
+| Input 1/gm, 30 samples (ohm) | 42.5 to 57.5 | 46.4 to 54.6 | | | | 46.8 to 56.1 | | | | 46.3 to 55.5 | | | |
+| Input 1/gm, QA as four devices (ohm) | 42.5 to 57.5 | | | | | 46.6 to 55.0 | | | | | | | |
+| Supply power (mW) | at most 14 | 12.4 | | | | 12.3 | | | | | | | |
+| Stability factor mu, smallest | above 1 | 1.13 | 1.10 | 1.13 | 1.17 | 1.10 | 1.08 | 1.10 | 1.13 | | | | |
+| Largest Vce, any state (V) | at most 1.6 | 1.515 | 1.443 | 1.449 | 1.587 | 1.510 | 1.458 | 1.436 | 1.589 | | | | |
+| Largest Vce while biased (V) | at most 1.4 | 1.310 | 1.249 | 1.332 | 1.380 | 1.283 | 1.221 | 1.304 | 1.344 | | | | |
+| Peaking, 10 to 30 GHz over in-band (dB) | at most 0 | -16.1 | -15.2 | -16.3 | -14.3 | -17.2 | -17.4 | -18.6 | -15.6 | | | | |
+| Buffer's own peaking (dB) | at most 0.5 | 0.009 | 0.036 | 0.011 | 0.001 | 0.018 | 0.058 | 0.021 | 0.003 | | | | |
+| Output ripple, no input (mV) | at most 1 | 0.029 | 0.038 | 0.030 | 0.021 | 0.034 | 0.044 | 0.047 | 0.023 | | | | |
+| Ripple decay after a kick | at most 0.5 | 0.009 | 0.012 | 0.008 | 0.006 | 0.009 | 0.014 | 0.016 | 0.005 | | | | |
+| Transient gain, -30 dBm tone (dB) | at least 12 | 20.9 | 19.7 | 19.6 | 20.5 | 19.6 | 18.8 | 18.5 | 18.8 | | | | |
+| Start-up (us) | at most 1 | 0.17 | 0.20 | 0.22 | 0.14 | 0.24 | 0.33 | 0.32 | 0.17 | | | | |
+| Supply current in power-down (uA) | at most 10 | 2.26 | 3.16 | 2.35 | 2.74 | 3.89 | 8.16 | 4.75 | 4.58 | | | | |
+| Q2 collector above base, idle (V) | at least 0.05 | 0.173 | 0.135 | 0.132 | 0.240 | 0.175 | 0.136 | 0.134 | 0.239 | | | | |
+| Q3 collector above base, idle (V) | printed only | 0.144 | 0.113 | 0.106 | 0.183 | 0.145 | 0.113 | 0.106 | 0.184 | | | | |
+| rfout DC level, idle (V) | at least 0.35 (0.42 at tt) | 0.442 | 0.445 | 0.375 | 0.441 | 0.442 | 0.445 | 0.375 | 0.440 | | | | |
+| IIP3 on the model (dBm) | at least -14 | not built | | | | not built | | | | | | | |
+| Model gain against transistors (dB) | at most 0.5 | not built | | | | not built | | | | | | | |
 
-Every row that is built is met on the extracted core. The noise figure at
-slow_hot, the headline, is 3.83 dB against the 4.0 dB limit. The drawn core
-costs 0.12 dB of it, mostly through the larger capacitance on Q1's emitter,
-which Le (4 nH) no longer resonates exactly. Le is kept at 4 nH, because its
-series resistance is what RE1 in Q1's replica copies. Start-up and the
-current in power-down grew with the extracted capacitance of the pd buffer
-and with ML at 0.5/2.5, which replaced 0.5/5 so that the bias restarts within
-0.32 us. The largest Vce in any state is the supply plus a few millivolts,
-from devices that are off in power-down with the collector at vdd, so it
-can't fall to the 1.55 V that the plan aimed for at fast_cold (1.575 V
-supply). Stretch rows at tt on the extracted core: the noise figure is
-3.28 dB against 3.0 dB (missed) and S11 -17.1 dB against -12 dB (met). The
-rows still open are on the pending list (`signoff/pending`), with the reason.
+Every row that is built is met on the extracted core, and the noise figure,
+S11, gain and 1/gm also with the wiring put back. The noise figure at
+slow_hot, the headline, is 3.89 dB on the extraction and 3.93 dB wired,
+against the 4.0 dB limit. The repaired core costs 0.06 dB at slow_hot against
+the first drawn core (3.83 dB), because its stacks and plates add capacitance
+on Q1's collector, and L1 came down to 4.52 nH to keep the tank centred. The
+counted wiring adds another 0.04 dB there. Start-up and the current in
+power-down are set by the extracted capacitance of the pd buffer and by ML at
+0.5/2.5. The largest Vce in any state is the supply plus a few millivolts,
+from devices that are off in power-down with the collector at vdd. Stretch
+rows at tt on the extracted core: the noise figure is 3.36 dB against 3.0 dB
+(missed) and S11 -16.4 dB against -12 dB (met). The rows still open are on
+the pending list (`signoff/pending`), with the reason.
 
 The extraction joins the four QA units of the bias core into one device with
 nx=4, which then takes one mismatch draw instead of four, so the rin row
 reads a wider spread than the drawn core has. The bench `rin_units` splits
 that device again before it simulates, and its own row holds the same
 limits. The cause is in `doc/failures.rst`.
+
+The block configurations of the same run (each block extracted, the others as
+schematics with their wire loads) read S11 -11.9 dB (cb_stage, worst at
+slow_cold), gain 15.1 dB (ce_stage, lowest at fast_cold), rin 47.1 to 56.2 ohm
+over 30 samples (ptat_bias) and the buffer's own peaking 0.055 dB (ef_buffer),
+each SIGNOFF PASS.
 
 ## Building and checking
 
@@ -202,13 +301,18 @@ failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | Builds the netlists, runs the rf, stab, rin and tran benches at tt and prints the results table |
-| `make check` | The test command. Builds the netlists and the layouts, runs the tests (pytest) and the whole `signoff run` of every configuration in `signoff/` at every corner with the mismatch samples, then prints `signoff/pending` |
-| `make gds` | Draws the three blocks into `build/gds` |
-| `make wiring` | Extracts the three blocks and prints each net's capacitance against its estimated wire load |
+| `make check` | The test command. Builds the netlists, the layouts and the block decks, takes the path currents and runs the via and current check, runs the tests (pytest) and the whole `signoff run` of every configuration in `signoff/` at every corner with the mismatch samples, then prints `signoff/pending` |
+| `make gds` | Draws the four blocks into `build/gds` |
+| `make decks` | Writes each block configuration's deck, with the other blocks' netlists included, into `build/benches` |
+| `make currents` | Operating points of the schematic at the four corners and five crossings, and the largest current of each path into `build/currents.txt` |
+| `make vias` | The via and current check of every listed path, which also writes the path resistances for the wired benches into `build/paths.tsv` |
+| `make wiring` | Extracts the four blocks and prints each net's capacitance against its estimated wire load |
 | `make layout-png` | Writes `doc/layout.png` from the drawn blocks |
 | `make jopt` | The J_opt study of npn13G2, which writes `doc/jopt.csv`, `doc/jopt_count.csv` and `doc/jopt.png` |
 | `make records` | Runs kept outside CI, written to `doc/records.txt` (see below) |
 | `make records-extracted` | The crossings' shortest benches and the 300-sample rin and rin_units runs on the extracted core, written to `doc/records_extracted.txt` |
+| `make records-rc` | rf and stab at the four corners with Magic's resistance extraction ("rc") of the drawn blocks, written to `doc/records_rc.txt` |
+| `make records-lim` | QL's idle current and the rf figures with 1 nA drawn from lim and fed into it, at slow_hot and fast_cold, written to `doc/records_lim.txt` |
 
 `.ci/run` installs what CI needs and runs `make check`.
 
@@ -351,19 +455,47 @@ benches give:
 Every row but rin holds there as on the schematic. The tran bench was not run
 again at the crossings on the extracted core.
 
+### Magic's resistance extraction
+
+`make records-rc` runs rf and stab at the four corners with signoff's
+resistance extraction ("rc") of the four drawn blocks, into
+`doc/records_rc.txt` (commit b5281ee). It reads nf 5.14, 6.19, 5.34 and
+4.49 dB and S11 -8.0, -8.6, -8.0 and -7.2 dB at tt, slow_hot, slow_cold and
+fast_cold, with mu 1.095 or more. With cb_stage alone in "rc" and the other
+blocks in "c", nf at tt reads 4.80 dB and S11 -7.7 dB, while ce_stage,
+ef_buffer or ptat_bias alone move nf by at most 0.27 dB (ptat_bias's "rc"
+netlist moves 1/gm to 56.6 ohm). In cb_stage's "rc" netlist the 32 bases of
+Q1 are joined at one node of the device region, and RB and CB's plate reach
+it through one 34.6 ohm piece, while the via and current check counts
+0.200 ohm of drawn cuts and metal from the base plates to CB. Magic gives the
+wires to an npn13G2 no resistance, so the figure comes from its model of
+the device's own connection and not from the drawn path. Where the 34.6 ohm
+comes from was not traced further, and the difference between the two
+readings is an open question of this design.
+
+### A leak on the limiter's reference
+
+`make records-lim` runs the rf deck with 1 nA drawn from lim and fed into it,
+at slow_hot and fast_cold, into `doc/records_lim.txt` (commit b5281ee). QL
+idles at 37.60 nA at slow_hot and reads 37.595 and 37.612 nA with the leak,
+and 26.20 to 26.22 nA at fast_cold. nf and S11 don't move in their fourth
+digit. Each of the reference's 160 emitters runs near QL's density, so the
+reference carries about 5 uA in all and a leak of a nanoamp is 0.02% of it.
+A trial with 1 uA drawn took QL to 29.3 nA.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | The four leaf blocks and their symbols |
 | `spice/huallo.spice` | Top level and the coil model |
-| `benches/` | ngspice decks, and `benches/measure/` the Tcl measurements that read their output |
+| `benches/` | ngspice decks, the command benches (`rin_units.tcl`, `wired.tcl`) and `benches/measure/` the Tcl measurements that read their output |
 | `jopt/` | J_opt study (Python) |
-| `layout/` | The KLayout script that draws the core, and the wiring comparison |
+| `layout/` | One KLayout script a block with its path list, the shared helpers, the via and current check, the currents collector and the wiring comparison |
 | `signoff/` | Sign-off configurations, the copy of the locked limits and the pending list |
 | `records/` | Configuration of the runs kept outside CI and the crossing corners |
 | `doc/` | Design review, design failures, J_opt curves and records |
-| `tests/` | Tests of the measurements and the J_opt fit, with their inputs in `tests/cases/` |
+| `tests/` | Tests of the measurements, the via check, the wired netlist and the J_opt fit, with their inputs and planted cases in `tests/cases/` |
 
 ## J_opt
 
