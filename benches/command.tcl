@@ -4,13 +4,7 @@ namespace eval command {}
 source [file join [file dirname [file normalize [info script]]] measure datafile.tcl]
 
 proc command::read_file {path} {
-    if {![file readable $path]} {
-        datafile::fail "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [datafile::read_text $path]
 }
 
 proc command::write_file {path text} {

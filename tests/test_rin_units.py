@@ -70,4 +70,4 @@ def test_wrong_qa_fails(tmp_path, old, new, message):
 
 
 def test_missing_input_fails(tmp_path):
-    failed(split(tmp_path / "none.spice"), "no file")
+    failed(split(tmp_path / "none.spice"), "missing file")

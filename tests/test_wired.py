@@ -84,4 +84,4 @@ def test_unknown_corner_fails(tmp_path):
 
 def test_missing_netlist_fails():
     result = wire(27, "typ", cells="missing.spice")
-    assert result.returncode != 0 and "no file" in result.stderr
+    assert result.returncode != 0 and "missing file" in result.stderr

@@ -17,16 +17,6 @@ set groups {
 }
 set mixer_load 1000.0
 
-proc read_log {path} {
-    if {![file isfile $path]} {
-        datafile::fail "missing file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc printed {text name} {
     set pattern "^[string map {( \\( ) \\)} $name] = (\\S+)\\s*$"
     set found [regexp -all -inline -line $pattern $text]
@@ -82,7 +72,7 @@ proc device_currents {text} {
 }
 
 set options [datafile::options $argv {}]
-set text [read_log [file join [dict get $options dir] run.log]]
+set text [datafile::read_text [file join [dict get $options dir] run.log]]
 set rfout [printed $text v(rfout)]
 set supply [expr {-[printed $text i(vdd)]}]
 set sums [device_currents $text]

@@ -15,6 +15,17 @@ proc datafile::check_number {value what} {
     return $value
 }
 
+# The whole text of a file
+proc datafile::read_text {path} {
+    if {![file readable $path]} {
+        fail "missing file $path"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
 # Command line
 #
 # Spec maps each option to its count of values, and an option without a
