@@ -346,3 +346,23 @@ TopVia1) worth 0.096 dB and Q1's emitter 0.048 dB. The seven straps now land
 on one bar across the array's foot with about 780 cuts a level and 225
 TopVia1, and the emitter stacks are 4 x 4 with three TopVia1: the base is
 0.200 ohm and the emitter 0.172 ohm, and the wired figure is 3.926 dB.
+
+S11 at slow_cold short of the -12 dB aim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the wiring put back, S11 at slow_cold is -11.9 dB, against an aim of
+-12 dB (the specification's -9 dB holds). At -20 C the rhigh share of R_ptat
+raises 1/gm, which sets most of the mismatch there, and the extra
+capacitance on Q1's emitter takes a little more. Attempts, each on the
+capacitance-only extraction unless named:
+
+1. L1 from 4.3 to 4.7 nH: S11 at slow_cold -11.95 to -11.42 dB, best at the
+   smallest coil, which costs 0.1 dB of noise at slow_hot.
+2. Le at 3.5 nH with L1 at 4.5 nH: -12.15 dB, but with RE1 unchanged Q1's
+   current rose 3%, and Le with RE1 scaled to copy it moved nothing that
+   mattered on the schematic, so Le stays at 4 nH.
+3. cb_stage redrawn with narrower collector bars and the base foot bar:
+   -11.57 to -11.76 dB, and -11.92 dB wired (the clean-clone CI run of
+   b5281ee).
+
+The best wired figure is -11.92 dB.

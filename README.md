@@ -441,19 +441,20 @@ and negative TC move R_ptat there (bcs and heat lower it, wcs and cold raise
 it). The rin row holds at tt
 only, and S11 stays at -14.6 dB or better.
 
-On the extracted core (`make records-extracted`, commit ecabf8c) the shortest
-benches give:
+On the repaired and extracted core (`make records-extracted`, commit
+b5281ee) the shortest benches give:
 
 | Corner | nf (dB) | S11 (dB) | Gain (dB) | mu | rin (ohm) |
 |---|---|---|---|---|---|
-| fast_hot | 3.16 | -15.4 | 18.5 | 1.13 | 36.0 |
-| slow_hbt_cold | 2.86 | -16.8 | 18.2 | 1.16 | 46.0 |
-| slow_hbt_hot | 3.29 | -19.5 | 18.2 | 1.13 | 36.5 |
-| fast_hbt_cold | 3.32 | -14.1 | 18.0 | 1.13 | 65.1 |
-| fast_hbt_hot | 3.66 | -18.4 | 19.3 | 1.10 | 50.2 |
+| fast_hot | 3.26 | -14.6 | 17.7 | 1.10 | 36.1 |
+| slow_hbt_cold | 2.94 | -16.2 | 17.5 | 1.13 | 46.1 |
+| slow_hbt_hot | 3.37 | -18.0 | 18.0 | 1.10 | 36.6 |
+| fast_hbt_cold | 3.41 | -13.8 | 17.3 | 1.10 | 65.0 |
+| fast_hbt_hot | 3.75 | -17.4 | 18.6 | 1.08 | 50.1 |
 
 Every row but rin holds there as on the schematic. The tran bench was not run
-again at the crossings on the extracted core.
+again at the crossings on the extracted core, and the wired benches were not
+run at the crossings.
 
 ### Magic's resistance extraction
 
