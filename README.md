@@ -207,7 +207,7 @@ the most loaded cut, contact or line of the path against the kit's limit):
 | Q3 sink: out to RK | ef_buffer | 3.687 (fast_cold) | 0.214 | 0.037 | 1 + 1 | 86% (RK's head) |
 | Q1's replica emitters to vss | ptat_bias | 0.238 (fast_hot) | 0.352 | 0.332 | 2.0 + 1.2 | 3% |
 | Q2's replica emitters to vss | ptat_bias | 0.700 (fast_hot) | 1.033 | 0.731 | 7 + 7 | 28% |
-| Rail feed | ptat_bias | 1.064 (fast_cold) | 0.404 | 0.081 | 0.5 + 0.5 | 5% |
+| Rail feed | ptat_bias | 1.064 (fast_cold) | 0.404 | 0.081 | 0.5 + 0.5 | 31% (RF's heads) |
 | vdd main | ptat_bias | 2.407 (fast_hot) | 0.111 | 0.126 | 0.5 + 0.5 | 69% |
 | vss main | ptat_bias | 2.407 (fast_hot) | 0.272 | 0.131 | 0.5 + 0.5 | 12% |
 
