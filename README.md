@@ -191,9 +191,10 @@ at the four corners and five crossings) into `build/currents.txt`. Nothing
 there is copied by hand. The bias cell's mains carry the supply current less
 Q2's and Q3's collector currents, which reach vdd through L2 and the buffer.
 
-The paths at commit b5281ee, from `make vias` (typical resistance at 27 C;
-the current is the run's largest plus 10%, with its corner; the worst load is
-the most loaded cut, contact or line of the path against the kit's limit):
+The paths from `make vias` at commit b5281ee, with RF's heads added to the
+rail feed's list since (typical resistance at 27 C; the current is the run's
+largest plus 10%, with its corner; the worst load is the most loaded cut,
+contact or line of the path against the kit's limit):
 
 | Path | Block | Current (mA) | Cuts (ohm) | Metal (ohm) | Budget, cuts + metal (ohm) | Worst load |
 |---|---|---|---|---|---|---|
