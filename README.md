@@ -38,7 +38,7 @@ emitters at that idle current density in the bias cell.
 |---|---|---|
 | `cb_stage` | rfin e c rail vb lim vdd vss | 5 pF input DC block, Q1 as 32 single-emitter npn13G2, 3 pF base bypass and a 2 kohm base feed, 5 pF rail bypass, the tank limiter QL |
 | `ce_stage` | in out lp e vb vss | Capacitive tap (0.56) into Q2 (14 single-emitter units), a 16 kohm base feed, RE 12 ohm rsil to e, a 195 ohm and 0.1 pF snubber across Le2, R2 about 123 ohm rppd to lp |
-| `ef_buffer` | in out vb vdd vss | Coupling capacitor, 2 kohm base feed, 11 ohm base stopper, Q3 (2 x Nx=6) fed through 33 ohm with 2.4 pF, 176 ohm sink |
+| `ef_buffer` | in out vb vdd vss | Coupling capacitor, 2 kohm base feed, 11 ohm base stopper, Q3 (2 x Nx=6) fed through 33 ohm with 2.4 pF, 179 ohm sink |
 | `ptat_bias` | pd vb1 vb2 vb3 rail lim vdd vss | 4:32 delta-VBE core with R_ptat of 30% rppd and 70% rhigh (each two equal segments), PMOS mirrors, a replica per stage (Q2's of two units), the limiter reference, Q1's rail feed and clamp, start-up and power-down with vb2 released slowly |
 
 Compared with the architecture, `ce_stage` has no vdd port because nothing in
