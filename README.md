@@ -348,10 +348,18 @@ from the schematic with estimated wire loads, unless it is named as
 extracted. Since then each line also names its netlist. Once the core was
 drawn, `make records-extracted` ran the crossings' shortest benches and the
 300-sample rin run again on the extracted core, with rin_units beside it,
-into `doc/records_extracted.txt` (commit ecabf8c). Over 300 samples at tt,
-rin reads 42.2 to 59.9 ohm (sigma 3.18 ohm) with QA joined as the extraction
-gives it, and rin_units 45.9 to 55.0 ohm (sigma 2.03 ohm) with QA as its four
-drawn units. The schematic gave 44.9 to 56.8 ohm (sigma 2.04 ohm).
+into `doc/records_extracted.txt`. The file now holds the run on the repaired
+core (commit e8559e9, whose circuit and layout are those of b5281ee). Over
+300 samples at tt, rin reads 41.3 to 58.2 ohm (sigma 2.76 ohm) with QA joined
+as the extraction gives it, and rin_units 45.1 to 55.4 ohm (sigma 1.98 ohm)
+with QA as its four drawn units, 2.6 and 2.1 ohm inside the limits. Before the
+repair (commit ecabf8c) they read 42.2 to 59.9 ohm (sigma 3.18 ohm) and 45.9
+to 55.0 ohm (sigma 2.03 ohm). The schematic gave 44.9 to 56.8 ohm (sigma 2.04 ohm).
+With QA joined, rin's tails fall 1.2 ohm under and 0.7 ohm over the
+specification's window of 42.5 to 57.5 ohm, because the joined device takes
+one mismatch draw for four units ("QA joined in the extraction" in the design
+failures). The drawn core has four units, so rin_units is the figure held to
+the window; both rows pass on CI's 30 samples.
 
 ### Noise split
 
@@ -443,7 +451,7 @@ it). The rin row holds at tt
 only, and S11 stays at -14.6 dB or better.
 
 On the repaired and extracted core (`make records-extracted`, commit
-b5281ee) the shortest benches give:
+b5281ee, and again at e8559e9 with the same figures) the shortest benches give:
 
 | Corner | nf (dB) | S11 (dB) | Gain (dB) | mu | rin (ohm) |
 |---|---|---|---|---|---|
