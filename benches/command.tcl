@@ -3,10 +3,6 @@
 namespace eval command {}
 source [file join [file dirname [file normalize [info script]]] measure datafile.tcl]
 
-proc command::read_file {path} {
-    return [datafile::read_text $path]
-}
-
 proc command::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -25,7 +21,7 @@ proc command::environment {} {
 # prints what its measurement script prints
 proc command::run_deck {project name cells} {
     set dir $::env(SIGNOFF_DIR)
-    set deck [read_file [file join $project benches $name.sp]]
+    set deck [datafile::read_text [file join $project benches $name.sp]]
     set deck [string map [list {$ROOT} $project] $deck]
     set first [string first \n $deck]
     set header ".include $::env(SIGNOFF_HEADER)\n.include $cells\n"
@@ -36,7 +32,7 @@ proc command::run_deck {project name cells} {
     if {[catch {exec ngspice -b $name.run.sp > $name.run.log 2>@1} message]} {
         datafile::fail "ngspice failed in $dir: $message"
     }
-    if {[regexp -line {^Error|error:} [read_file $name.run.log]]} {
+    if {[regexp -line {^Error|error:} [datafile::read_text $name.run.log]]} {
         datafile::fail "ngspice reported an error in $dir/$name.run.log"
     }
     cd $project

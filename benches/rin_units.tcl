@@ -53,11 +53,11 @@ if {[lindex $argv 0] eq "split"} {
     if {[llength $argv] != 2} {
         datafile::fail "usage: rin_units.tcl split NETLIST"
     }
-    puts -nonewline [split_units [command::read_file [lindex $argv 1]]]
+    puts -nonewline [split_units [datafile::read_text [lindex $argv 1]]]
     exit 0
 }
 
 command::environment
 set cells [file join $::env(SIGNOFF_DIR) cells_units.spice]
-command::write_file $cells [split_units [command::read_file $::env(SIGNOFF_NETLIST)]]
+command::write_file $cells [split_units [datafile::read_text $::env(SIGNOFF_NETLIST)]]
 command::run_deck $project rin $cells

@@ -44,7 +44,7 @@ proc res_corner {header} {
 # path -> {block net far cuts metal}
 proc read_paths {path} {
     set paths {}
-    foreach line [split [command::read_file $path] \n] {
+    foreach line [split [datafile::read_text $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} {
             continue
@@ -169,14 +169,14 @@ if {$mode eq "wire"} {
     if {![dict exists $corner_factors $corner]} {
         datafile::fail "unknown resistance corner $corner"
     }
-    puts [wire [command::read_file $netlist] [read_paths $paths] $temp $corner]
+    puts [wire [datafile::read_text $netlist] [read_paths $paths] $temp $corner]
     exit 0
 }
 if {$mode eq "corner"} {
     if {[llength $argv] != 2} {
         datafile::fail "usage: wired.tcl corner HEADER"
     }
-    puts [res_corner [command::read_file [lindex $argv 1]]]
+    puts [res_corner [datafile::read_text [lindex $argv 1]]]
     exit 0
 }
 if {$mode ni {rf rin}} {
@@ -188,8 +188,8 @@ if {![info exists ::env(SIGNOFF_TEMP)]} {
     datafile::fail "SIGNOFF_TEMP is not set"
 }
 set temp [datafile::check_number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP]
-set corner [res_corner [command::read_file $::env(SIGNOFF_HEADER)]]
+set corner [res_corner [datafile::read_text $::env(SIGNOFF_HEADER)]]
 set paths [read_paths [file join $project build paths.tsv]]
 set cells [file join $::env(SIGNOFF_DIR) cells_wired.spice]
-command::write_file $cells [wire [command::read_file $::env(SIGNOFF_NETLIST)] $paths $temp $corner]
+command::write_file $cells [wire [datafile::read_text $::env(SIGNOFF_NETLIST)] $paths $temp $corner]
 command::run_deck $project $mode $cells

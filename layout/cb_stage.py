@@ -32,22 +32,6 @@ def _tie_ring(block, x1, y1, x2, y2, width=1.1, pitch=0.5):
             block.box("Cont", x - half, y - half, x + half, y + half)
 
 
-# cut size and space
-CUT_RULES = {"Via1": (0.19, 0.22), "Via2": (0.19, 0.22), "Via3": (0.19, 0.22), "Via4": (0.19, 0.22),
-             "TopVia1": (0.42, 0.42)}
-
-
-def _array(block, layer, x, y, columns, rows):
-    size, space = CUT_RULES[layer]
-    # Arrays beyond 3 x 3 take the wider space across their columns (V1.b1 to V4.b1).
-    across = 0.29 if layer != "TopVia1" and columns > 3 and rows > 3 else space
-    for column in range(columns):
-        for row in range(rows):
-            cx = x + (column - (columns - 1) / 2) * (size + across)
-            cy = y + (row - (rows - 1) / 2) * (size + space)
-            block.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-
-
 def _pad(block, layer, x, y, width, height):
     block.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
@@ -83,12 +67,12 @@ def draw():
         finger = y + (1.2 if mirror else -1.2)
         for x in columns:
             for via in ("Via2", "Via3", "Via4"):
-                _array(block, via, x, y, 4, 4)
+                cuts(block, via, x, y, 4, 4)
             for metal in ("Metal3", "Metal4", "Metal5"):
                 _pad(block, metal, x, y, 1.73, 1.52)
             block.box("Metal5", x - 0.865, y, x + 0.865, finger)
             _pad(block, "Metal5", x, finger, 2.3, 0.62)
-            _array(block, "TopVia1", x, finger, 3, 1)
+            cuts(block, "TopVia1", x, finger, 3, 1, 0.42, 0.42)
         block.box("TopMetal1", 57.0, finger - 0.82, columns[-1] + 1.47, finger + 0.82)
 
     # base plates: the middle rows share one, each outer row has a strip
@@ -102,7 +86,7 @@ def draw():
         for y, across, count, width, height in ((ay - 11.33, 6, 3, 2.34, 1.11), (ay, 5, 8, 2.21, 3.16),
                                                 (ay + 11.33, 6, 3, 2.34, 1.11)):
             for via in ("Via1", "Via2"):
-                _array(block, via, x, y, across, count)
+                cuts(block, via, x, y, across, count)
             for metal in ("Metal2", "Metal3"):
                 _pad(block, metal, x, y, width, height)
         block.box("Metal3", x - 0.4, foot + 4.0, x + 0.4, ay + 11.33)
@@ -115,7 +99,7 @@ def draw():
     block.box("Metal3", ax - 18.8, foot + 1.85, ax + 18.8, foot + 3.3)
     plates(block, ax - 18.8, foot - 2.75, ax + 18.8, foot + 1.85, "Metal3", "Metal5")
     for index in range(45):
-        _array(block, "TopVia1", ax + 0.84 * (index - 22), foot - 0.4, 1, 5)
+        cuts(block, "TopVia1", ax + 0.84 * (index - 22), foot - 0.4, 1, 5, 0.42, 0.42)
     block.box("TopMetal1", ax - 19.4, ay - 20.5, ax + 19.4, foot + 2.3)
 
     # collectors: a stack at every facing pair into a Metal5 bar a gap, out on TopMetal1
@@ -124,12 +108,12 @@ def draw():
         for x in columns:
             block.box("Metal1", x - 0.35, y - 2.32, x + 0.35, y + 2.32)
             for via in ("Via1", "Via2", "Via3", "Via4"):
-                _array(block, via, x, y, 2, 4)
+                cuts(block, via, x, y, 2, 4)
             for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
                 _pad(block, metal, x, y, 0.7, 1.52)
         block.box("Metal5", columns[0] - 0.35, y - 0.5, ax, y + 0.5)
         block.box("Metal5", ax, y - 1.2, ax + 28.3, y + 1.2)
-        _array(block, "TopVia1", ax + 26.3, y, 4, 2)
+        cuts(block, "TopVia1", ax + 26.3, y, 4, 2, 0.42, 0.42)
     block.box("TopMetal1", ax + 24.3, gaps[0] - 1.5, ax + 28.3, gaps[1] + 1.5)
     block.box("TopMetal1", ax + 24.3, ay - 2.0, 131.0, ay + 2.0)
 

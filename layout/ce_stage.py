@@ -13,10 +13,9 @@ CE_COLUMNS = [(index - 3) * CE_PITCH for index in range(7)]
 
 def _ce_stack(block, x, y, top, columns, rows, width, height, bottom="Metal1"):
     """Vias from bottom to top at (x, y), with a pad of width x height on every metal between."""
-    via_above = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
     first, last = METALS.index(bottom), METALS.index(top)
     for metal in METALS[first:last]:
-        cuts(block, via_above[metal], x, y, columns, rows)
+        cuts(block, VIA_ABOVE[metal], x, y, columns, rows)
     for metal in METALS[first + 1:last]:
         block.box(metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 

@@ -91,6 +91,9 @@ class Block:
         self.layout.write(f"{folder}/{self.name}.gds")
 
 
+# the via from each metal to the one above, up to Metal5
+VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
 CUT_METALS = {"Cont": (None, "Metal1"), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
               "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}
 
@@ -110,10 +113,9 @@ def cut(block, via, x, y, pads=(True, True)):
 
 def stack(block, x, y, bottom, top):
     """Vias from one metal up to another, with minimum-area pads between."""
-    vias = ["Via1", "Via2", "Via3", "Via4"]
     first, last = METALS.index(bottom), METALS.index(top)
-    for level in range(first, last):
-        cut(block, vias[level], x, y)
+    for metal in METALS[first:last]:
+        cut(block, VIA_ABOVE[metal], x, y)
     for metal in METALS[first:last + 1]:
         block.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
@@ -129,11 +131,15 @@ def line(block, layer, x1, y1, x2, y2, width):
 
 
 def cuts(block, layer, x, y, columns, rows, size=0.19, space=0.22):
-    pitch = size + space
+    """A columns x rows array of cuts centred on (x, y)."""
+    across = space
+    if layer in VIA_ABOVE.values() and columns > 3 and rows > 3:
+        # Arrays beyond 3 x 3 need 0.29 um across their columns (V1.b1, Vn.b1).
+        across = max(space, 0.29)
     for column in range(columns):
         for row in range(rows):
-            cx = x + (column - (columns - 1) / 2) * pitch
-            cy = y + (row - (rows - 1) / 2) * pitch
+            cx = x + (column - (columns - 1) / 2) * (size + across)
+            cy = y + (row - (rows - 1) / 2) * (size + space)
             block.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
@@ -163,12 +169,11 @@ def fill(block, layer, x1, y1, x2, y2, inset=0.06):
 
 def plates(block, x1, y1, x2, y2, bottom, top):
     """Metal from bottom to top over the box, filled with cuts at every level between."""
-    above = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
     first, last = METALS.index(bottom), METALS.index(top)
     for metal in METALS[first:last + 1]:
         block.box(metal, x1, y1, x2, y2)
     for metal in METALS[first:last]:
-        fill(block, above[metal], x1, y1, x2, y2)
+        fill(block, VIA_ABOVE[metal], x1, y1, x2, y2)
 
 
 def ptap_ring(block, x1, y1, x2, y2):

@@ -5,38 +5,30 @@
 # Each file holds signoff's summary line of one currents run, for example
 # "currents tt: q1_emitter_ma=0.52957, supply_ma=8.2447 (schematic, 0 min 3 s)".
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] .. benches measure datafile.tcl]
 
 proc read_line {path} {
-    if {![file isfile $path]} {
-        fail "missing file $path"
-    }
-    set channel [open $path]
-    set line [string trim [gets $channel]]
-    close $channel
+    set line [string trim [lindex [split [datafile::read_text $path] \n] 0]]
     if {![regexp {^currents ([a-z_0-9]+): ([^()]*?)( \(.*\))?$} $line -> corner body]} {
-        fail "$path: not a currents summary line: $line"
+        datafile::fail "$path: not a currents summary line: $line"
     }
     set figures {}
     foreach item [split $body ,] {
         set item [string trim $item]
         if {![regexp {^([a-z0-9_]+)_ma=([-+0-9.eE]+)$} $item -> name value]
                 || ![string is double -strict $value]} {
-            fail "$path: unreadable figure '$item'"
+            datafile::fail "$path: unreadable figure '$item'"
         }
         dict set figures $name $value
     }
     if {[dict size $figures] == 0} {
-        fail "$path: no figures"
+        datafile::fail "$path: no figures"
     }
     return [list $corner $figures]
 }
 
 if {[llength $argv] == 0} {
-    fail "usage: currents.tcl LINE_FILE ..."
+    datafile::fail "usage: currents.tcl LINE_FILE ..."
 }
 
 set largest {}
@@ -46,7 +38,7 @@ foreach path $argv {
     if {$names eq ""} {
         set names [dict keys $figures]
     } elseif {[lsort [dict keys $figures]] ne [lsort $names]} {
-        fail "$path: figures differ from the first run's: [dict keys $figures]"
+        datafile::fail "$path: figures differ from the first run's: [dict keys $figures]"
     }
     dict for {name value} $figures {
         if {![dict exists $largest $name] || $value > [lindex [dict get $largest $name] 0]} {

@@ -31,7 +31,7 @@ def via_fill(block, via, x1, y1, x2, y2):
 
 def tower(block, x1, y1, x2, y2, bottom="Metal1", top="TopMetal1"):
     """A box of metal on every level from bottom to top, filled with cuts between them."""
-    vias = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+    vias = dict(VIA_ABOVE, Metal5="TopVia1")
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for metal in levels:
         if metal == "TopMetal1":
