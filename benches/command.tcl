@@ -17,26 +17,39 @@ proc command::environment {} {
     }
 }
 
+# Writes the bench deck NAME into FOLDER as NAME.run.sp, after its title
+# the lines in HEADER, with each of EDITS (a line pattern and its
+# replacement) made exactly once, and runs it there
+proc command::simulate {project name folder header {edits {}}} {
+    set deck [datafile::read_text [file join $project benches $name.sp]]
+    set deck [string map [list {$ROOT} $project] $deck]
+    foreach {pattern replacement} $edits {
+        if {[regsub -all -line $pattern $deck $replacement deck] != 1} {
+            datafile::fail "$name.sp holds no single line matching '$pattern'"
+        }
+    }
+    set first [string first \n $deck]
+    write_file [file join $folder $name.run.sp] \
+        "[string range $deck 0 $first][join $header \n]\n[string range $deck [expr {$first + 1}] end]"
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.run.sp > $name.run.log 2>@1} message]
+    cd $here
+    if {$status} {
+        datafile::fail "ngspice failed in $folder: $message"
+    }
+    if {[regexp -line {^Error|error:} [datafile::read_text [file join $folder $name.run.log]]]} {
+        datafile::fail "ngspice reported an error in $folder/$name.run.log"
+    }
+}
+
 # Runs the bench deck NAME on the cells in CELLS, in the run folder, and
 # prints what its measurement script prints
 proc command::run_deck {project name cells} {
     set dir $::env(SIGNOFF_DIR)
-    set deck [datafile::read_text [file join $project benches $name.sp]]
-    set deck [string map [list {$ROOT} $project] $deck]
-    set first [string first \n $deck]
-    set header ".include $::env(SIGNOFF_HEADER)\n.include $cells\n"
-    write_file [file join $dir $name.run.sp] \
-        "[string range $deck 0 $first]$header[string range $deck [expr {$first + 1}] end]"
-
-    cd $dir
-    if {[catch {exec ngspice -b $name.run.sp > $name.run.log 2>@1} message]} {
-        datafile::fail "ngspice failed in $dir: $message"
-    }
-    if {[regexp -line {^Error|error:} [datafile::read_text $name.run.log]]} {
-        datafile::fail "ngspice reported an error in $dir/$name.run.log"
-    }
-    cd $project
-    if {[catch {exec tclsh [file join benches measure $name.tcl] $dir} output]} {
+    simulate $project $name $dir [list ".include $::env(SIGNOFF_HEADER)" ".include $cells"]
+    if {[catch {exec tclsh [file join $project benches measure $name.tcl] $dir} output]} {
         datafile::fail "$name.tcl: $output"
     }
     puts $output

@@ -102,3 +102,92 @@ def test_damaged_input_fails(tmp_path, damage, text):
     elif damage == "one_beat":
         options[options.index("--low") + 2] = 0.25e-6
     failed(measure("twotone", tmp_path, *options), text)
+
+
+# Three levels 6 dB apart, read by twotone_pick.tcl
+
+PICK_TONES = (5.45e9, 5.55e9)
+PICK_TIMES = (60e-9, 90e-9, 120e-9)
+PICK_OPTIONS = ["--tones", *PICK_TONES, "--times", *PICK_TIMES, "--level", -54]
+
+
+def write_levels(folder, intercepts, spur=0.0, spur_level=None):
+    # Level k (tone_dbm + 6k) runs until PICK_TIMES[k] with its own intercept.
+    # A spur at a half-spacing bin, spur times that level's IM3, can sit in one level.
+    f1, f2 = PICK_TONES
+    # Fixed 2 ps steps as the deck takes them. Uneven steps spread the
+    # error of linear interpolation into every bin, far above IM3 at -90 dBc.
+    time = np.arange(int(round(PICK_TIMES[-1] / 2e-12)) + 1) * 2e-12
+    rfout = np.zeros(time.size)
+    start = 0.0
+    for k, (end, intercept) in enumerate(zip(PICK_TIMES, intercepts)):
+        level = -54 + 6 * k
+        tone, im3, _ = two_tone(level, iip3_dbm=intercept)
+        # Each window ends on its level's last sample, as the steps keep phase
+        inside = ((time > start) | (k == 0)) & (time <= end + 1e-15)
+        wave = (tone * np.cos(2 * math.pi * f1 * time) + tone * np.cos(2 * math.pi * f2 * time)
+                + im3 * np.cos(2 * math.pi * (2 * f1 - f2) * time) + im3 * np.cos(2 * math.pi * (2 * f2 - f1) * time))
+        if spur_level == k:
+            wave = wave + spur * im3 * np.cos(2 * math.pi * (f1 - 0.5 * (f2 - f1)) * time)
+        rfout = rfout + np.where(inside, wave, 0.0)
+        start = end
+    write_dat(folder / "twotone.dat", {"time": time, "rfout": rfout})
+
+
+def test_pick_reads_a_clean_cubic(tmp_path):
+    write_levels(tmp_path, (-9.0, -9.0, -9.0))
+    values = figures(measure("twotone_pick", tmp_path, *PICK_OPTIONS))
+    assert values["iip3_dbm"] == pytest.approx(-9.0, abs=0.02)
+    assert values["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    assert values["qualified"] == 1
+
+
+@pytest.mark.parametrize("intercepts, tone_dbm, iip3_dbm", [
+    ((-9.0, -9.0, -11.0), -54, -9.0),
+    ((-7.0, -9.0, -9.0), -48, -9.0),
+], ids=["high_bent", "low_bent"])
+def test_pick_takes_the_pair_with_slope_nearest_three(tmp_path, intercepts, tone_dbm, iip3_dbm):
+    # An intercept 2 dB off at one end level bends its pair's slope to 3.67
+    write_levels(tmp_path, intercepts)
+    values = figures(measure("twotone_pick", tmp_path, *PICK_OPTIONS))
+    assert values["tone_dbm"] == tone_dbm
+    assert values["iip3_dbm"] == pytest.approx(iip3_dbm, abs=0.02)
+    assert values["qualified"] == 1
+
+
+def test_pick_prefers_a_pair_clear_of_the_floor(tmp_path):
+    # A spur at a tenth of the lowest level's IM3 leaves that pair 20 dB short
+    write_levels(tmp_path, (-9.0, -9.0, -9.0), spur=0.3, spur_level=0)
+    values = figures(measure("twotone_pick", tmp_path, *PICK_OPTIONS))
+    assert values["tone_dbm"] == -48
+    assert values["im3_margin_db"] > 20
+
+
+def test_pick_names_an_unqualified_pair(tmp_path):
+    # Every pair bent: the one nearest 3 is printed, and marked
+    write_levels(tmp_path, (-5.0, -9.0, -14.0))
+    values = figures(measure("twotone_pick", tmp_path, *PICK_OPTIONS))
+    assert values["qualified"] == 0
+    assert abs(values["im3_slope"] - 3.0) > 0.3
+
+
+def test_pick_with_two_levels(tmp_path):
+    write_levels(tmp_path, (-9.0, -12.0, -12.0))
+    options = ["--tones", *PICK_TONES, "--times", 60e-9, 90e-9, 90e-9, "--level", -54]
+    values = figures(measure("twotone_pick", tmp_path, *options))
+    assert values["iip3_low_pair_dbm"] == values["iip3_high_pair_dbm"]
+    assert values["tone_dbm"] == -54
+
+
+@pytest.mark.parametrize("options, text", [
+    (["--tones", *PICK_TONES, "--times", 10e-9, 90e-9, 120e-9, "--level", -54], "two beats"),
+    (["--tones", 5.55e9, 5.45e9, "--times", *PICK_TIMES, "--level", -54], "rising"),
+    (["--tones", *PICK_TONES, "--times", *PICK_TIMES], "--level"),
+], ids=["short_level", "falling_tones", "no_level"])
+def test_pick_rejects_bad_options(tmp_path, options, text):
+    write_levels(tmp_path, (-9.0, -9.0, -9.0))
+    failed(measure("twotone_pick", tmp_path, *options), text)
+
+
+def test_pick_without_data_fails(tmp_path):
+    failed(measure("twotone_pick", tmp_path, *PICK_OPTIONS), "twotone.dat")
