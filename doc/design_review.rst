@@ -152,17 +152,18 @@ Second review
        model fitted from a single-tone third harmonic at 16.5 GHz would miss
        Q1's in-band share.
      - Medium
-     - The model is not built yet. Its cubic terms must be fitted from in-band
-       IM3 of two-tone transistor runs with the real source and load, which
-       the pending list's model row says. ``make twotone`` runs the whole
-       chain at every corner before layout.
+     - The model's cubic term is fitted from in-band IM3 of a two-tone run
+       of the extracted transistors with the real source and load, 100 MHz
+       apart in CI, at levels whose IM3 slope is within 3 +- 0.3.
      - twotone in ``make records``, tones of -48 and -42 dBm each: IIP3
        -11.2 dBm (tt), -11.0 dBm (slow_hot), -9.1 dBm (slow_cold) and
        -8.3 dBm (fast_cold), with IM3 slopes of 3.01 to 3.02 and IM3 at least
        46 dB above the half-spacing bins. The earlier run at -36 and -30 dBm
        read an IM3 slope of 3.66 at fast_cold, outside the weakly nonlinear
        range, and its variable steps add IM3 of their own (the deck's comment
-       gives the figures). The model rows are on the pending list.
+       gives the figures). On the extracted core the model bench reads
+       -7.69, -8.79, -2.02 and -6.37 dBm at tt, slow_hot, slow_cold and
+       fast_cold (``make records-twotone``, IM3 slopes 3.01 to 3.07).
 
 Review of the first chain
 -------------------------
@@ -246,7 +247,8 @@ Review of the first chain
      - twotone at every corner at -48 and -42 dBm a tone, with fixed 2 ps
        steps, and at fast_cold and slow_cold at other levels where the
        limiter or the numerical floor needs them.
-     - ``make twotone``: see the table below.
+     - ``make twotone``: see the table below. On the extracted core every
+       corner qualifies (D12).
    * - C8
      - rin_method stood on the pending list with no limit behind it.
      - Low
@@ -301,11 +303,8 @@ Two-tone runs of C7, from ``make twotone`` (tones 10 MHz apart at 5.5 GHz):
 
 At fast_cold the limiter's exponential bends IM3 upward at -42 dBm, so the
 figure at -54 and -48 dBm is the intercept there. At slow_cold no pair of
-levels gives a slope within 3 ± 0.3: at -48 and -42 dBm IM3 lies at the
-numerical floor, which puts IIP3 above about -4 dBm, and at -30 dBm the
-limiter already conducts. This is a listed miss of C7 at slow_cold. The
-worst intercept over the corners is -9.4 dBm at slow_hot, against the
-specification's -14 dBm for the model.
+levels gave a slope within 3 +- 0.3 on the schematic, which D12 traced to the
+supply ramp and mended.
 
 
 Review of the drawn core
@@ -443,5 +442,16 @@ fast_cold.
      - The two-tone remedy at slow_cold was already in the deck, and the
        model's CI cost was open.
      - Medium
-     - Belongs to the model, which is not built yet.
-     - Open, on the pending list with the model.
+     - The twotone deck starts from the operating point. A tone-free run
+       from the old supply ramp shows lim rising 72 mV over the old window,
+       because its 160 emitters run at nanoamps when cold, and IM3 bins at
+       -156 dBV. From the operating point nothing drifts and the bins read
+       -280 dBV. CI's model bench takes its cubic from a 100 MHz run at -54
+       and -48 dBm of about 6 minutes a corner, and the 10 MHz runs stay in
+       ``make records-twotone``. The planted model fault (Le2 at a tenth) is
+       aimed at the iip3 row.
+     - ``doc/records_twotone.txt``: 10 MHz IIP3 -7.40, -9.25, -1.39 and
+       -5.47 dBm at tt, slow_hot, slow_cold and fast_cold (slopes 3.01 to
+       3.07, IM3 54 to 76 dB above the bins). The 100 MHz run agrees within
+       0.3 to 0.9 dB and reads 0.46 dB high at slow_hot, the worst corner.
+       Le2 at a tenth reads -14.7 dBm at fast_cold and fails the row.

@@ -366,3 +366,31 @@ capacitance-only extraction unless named:
    b5281ee).
 
 The best wired figure is -11.92 dB.
+
+The model
+---------
+
+Two-tone floor at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first two-tone deck ramped the supply and read IM3 from 0.4 us. At
+slow_cold IM3 at -48 dBm stood 0.5 dB above the half-spacing bins, so no pair
+of levels gave an IM3 slope near 3, and the deck's fixed 2 ps steps and tight
+tolerances, which left 50 to 65 dB at the other corners, were not the cause.
+The same deck without tones showed lim still rising 72 mV across the window
+on the extracted core, because the limiter reference's 160 emitters run at
+nanoamps when cold and charge their node slowly. That drift alone put -156 dBV
+in the IM3 bins. The deck now starts from the operating point, where lim is
+already settled. The tone-free bins then read -280 dBV, and slow_cold gives
+IIP3 -1.39 dBm at an IM3 slope of 3.015 with IM3 54 dB clear
+(``doc/records_twotone.txt``).
+
+Short step after a level change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first 100 MHz run for the model read each level 10 ns after the tone step.
+The -48 dBm window then stood only 19.9 dB above the half-spacing bins at
+slow_cold, against 25 dB or more at the other levels, because Q1's base feed
+(2 kohm into the 3 pF bypass) settles with a time constant near 6 ns after
+the rectified base current changes. The model bench now waits 30 ns after
+the step, and the margin there is 36 dB.

@@ -1,11 +1,10 @@
-# IIP3 from a three-level two-tone run, at the pair of levels that is weakly nonlinear
+# IIP3 from a two-tone run of two or three levels, at the pair of levels that is weakly nonlinear
 #
 # The levels are tone_dbm, +6 and, where the run goes on after the second
-# step, +12 dB, each held until the next step and read over the last two
-# beats before it ends. A pair qualifies where
-# its IM3 slope is within 3 +- 0.3 and IM3 stands 20 dB clear of the
-# half-spacing bins. Of the pairs that qualify, or else of all, the one
-# whose slope lies nearest 3 is taken.
+# step, +12 dB. Each is held until the next step and read over the last two
+# beats before it ends. A pair qualifies where its IM3 slope is within
+# 3 +- 0.3 and IM3 stands 20 dB clear of the half-spacing bins. Of the pairs
+# that qualify, or else of all, the one whose slope lies nearest 3 is taken.
 source [file join [file dirname [file normalize [info script]]] datafile.tcl]
 
 set options [datafile::options $argv {--tones 2 --times 3 --level 1}]

@@ -260,8 +260,8 @@ corner. The rin rows are the range of 30 mismatch samples at tt.
 | Q2 collector above base, idle (V) | at least 0.05 | 0.173 | 0.135 | 0.132 | 0.240 | 0.175 | 0.136 | 0.134 | 0.239 | | | | |
 | Q3 collector above base, idle (V) | printed only | 0.144 | 0.113 | 0.106 | 0.183 | 0.145 | 0.113 | 0.106 | 0.184 | | | | |
 | rfout DC level, idle (V) | at least 0.35 (0.42 at tt) | 0.442 | 0.445 | 0.375 | 0.441 | 0.442 | 0.445 | 0.375 | 0.440 | | | | |
-| IIP3 on the model (dBm) | at least -14 | not built | | | | not built | | | | | | | |
-| Model gain against transistors (dB) | at most 0.5 | not built | | | | not built | | | | | | | |
+| IIP3 on the model (dBm) | at least -14 | | | | | -7.69 | -8.79 | -2.02 | -6.37 | | | | |
+| Model gain against transistors (dB) | at most 0.5 | | | | | 0.0004 | 0.005 | 0.004 | 0.004 | | | | |
 
 Every row that is built is met on the extracted core, and the noise figure,
 S11, gain and 1/gm also with the wiring put back. The noise figure at
@@ -274,8 +274,14 @@ power-down are set by the extracted capacitance of the pd buffer and by ML at
 0.5/2.5. The largest Vce in any state is the supply plus a few millivolts,
 from devices that are off in power-down with the collector at vdd. Stretch
 rows at tt on the extracted core: the noise figure is 3.36 dB against 3.0 dB
-(missed) and S11 -16.4 dB against -12 dB (met). The rows still open are on
-the pending list (`signoff/pending`), with the reason.
+(missed) and S11 -16.4 dB against -12 dB (met). The pending list
+(`signoff/pending`) is empty.
+
+The two model rows are not from the CI run of b5281ee. They are from the
+clean-clone CI run of commit 2772f96 (CI time 1451 s, every configuration
+SIGNOFF PASS), the Verilog-A model fitted to the extracted core at each
+corner (see "Model" below). `make records-twotone` on the same sources read
+the same figures (`doc/records_twotone.txt`).
 
 The extraction joins the four QA units of the bias core into one device with
 nx=4, which then takes one mismatch draw instead of four, so the rin row
@@ -291,10 +297,10 @@ each SIGNOFF PASS.
 
 ## Building and checking
 
-The project needs ngspice 45, xschem, KLayout, Magic and Netgen, Tcl with
+The project needs ngspice 45, OpenVAF, xschem, KLayout, Magic and Netgen, Tcl with
 tcllib, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit
 under `PDK_ROOT`, and `signoff`, the sign-off command installed on the
-machine. signoff judges every
+machine. The datasheet's curves and their test need gnuplot as well. signoff judges every
 row of the specification from our benches. Its last line is the verdict, and
 only SIGNOFF PASS means signed off. SIGNOFF OPEN says that everything that
 failed is on the pending list.
@@ -304,6 +310,7 @@ failed is on the pending list.
 | `make` | Builds the netlists, runs the rf, stab, rin and tran benches at tt and prints the results table |
 | `make check` | The test command. Builds the netlists, the layouts and the block decks, takes the path currents and runs the via and current check, runs the tests (pytest) and the whole `signoff run` of every configuration in `signoff/` at every corner with the mismatch samples, then prints `signoff/pending` |
 | `make gds` | Draws the four blocks into `build/gds` |
+| `make model` | Compiles the Verilog-A model with OpenVAF into `build/model/huallo_lna.osdi` |
 | `make decks` | Writes each block configuration's deck, with the other blocks' netlists included, into `build/benches` |
 | `make currents` | Operating points of the schematic at the four corners and five crossings, and the largest current of each path into `build/currents.txt` |
 | `make vias` | The via and current check of every listed path, which also writes the path resistances for the wired benches into `build/paths.tsv` |
@@ -313,6 +320,9 @@ failed is on the pending list.
 | `make records` | Runs kept outside CI, written to `doc/records.txt` (see below) |
 | `make records-extracted` | The crossings' shortest benches and the 300-sample rin and rin_units runs on the extracted core, written to `doc/records_extracted.txt` |
 | `make records-rc` | rf and stab at the four corners with Magic's resistance extraction ("rc") of the drawn blocks, written to `doc/records_rc.txt` |
+| `make records-twotone` | The two-tone runs with 10 MHz spacing at the four corners, slow_cold without tones, and the model bench at the four corners, written to `doc/records_twotone.txt` |
+| `make curves` | The datasheet's curves from runs of the extracted core (`doc/curve_*.png`), with gnuplot |
+| `make curves-im3` | The two-tone plot `doc/curve_im3.png`, from the model bench's runs of `make records-twotone` |
 | `make records-lim` | QL's idle current and the rf figures with 1 nA drawn from lim and fed into it, at slow_hot and fast_cold, written to `doc/records_lim.txt` |
 
 `.ci/run` installs what CI needs and runs `make check`.
@@ -335,7 +345,7 @@ start it in the background.
 | `make rin` | rin_gm at tt and slow_hot, rin and rin_dcblock at tt, rin with 300 samples at tt | Q1's 1/gm against its summed device gm, the DC block, and the spread |
 | `make noise-split` | noise_split_5p15, noise_split_5p5 and noise_split_5p85 at the four corners | Each instance's share of F - 1 |
 | `make startup` | startup with 30 samples at slow_hot and at slow_cold | Q2's idle collector-base voltage and the start-up time under mismatch |
-| `make twotone` | twotone at the four corners, and again at fast_cold and slow_cold with other levels | IIP3 of the whole chain, with its IM3 slope |
+| `make twotone` | twotone at the four corners (10 MHz spacing), and twotone_quiet at slow_cold from a supply ramp and from the operating point | IIP3 of the whole chain with its IM3 slope, and the drift of the bias without tones |
 | `make crossings` | rf, stab and rin at the five crossings | The shortest benches at the crossings |
 | `make crossings-tran` | tran at the five crossings | The whole-circuit transient at the crossings |
 
@@ -394,21 +404,29 @@ bench because signoff's summary line shows at most 30 figures.
 
 ### Two-tone run
 
-Two tones at 5.495 and 5.505 GHz start at 0.2 us at -48 dBm each and step to
--42 dBm at 0.6 us. IM3 is read over 0.4 to 0.6 us and 0.62 to 0.82 us, two
-beats each. The level comes from the deck's `tone_dbm` parameter, which the
-records configuration sets to -54 dBm at `fast_cold_low_tones` and -36 dBm at
-`slow_cold_high_tones` (the corners' process, supply and temperature are
-fast_cold's and slow_cold's). At fast_cold the tank limiter's exponential
-bends IM3 upward at -42 dBm, and at slow_cold IM3 sits at the numerical floor
-at -48 dBm. At -36 and -30 dBm the IM3 slope read 3.66 at fast_cold, so those
-levels were outside the weakly nonlinear range. The deck runs at fixed 2 ps
-steps with reltol 1e-6, because steps that follow the 10 MHz envelope make
-IM3 of their own (the deck's comment gives the figures). `im3_margin_db` is
-the smaller IM3 of the two windows over the largest amplitude at the
-half-spacing bins, where no product falls, so it shows how far IM3 stands
-above the numerical floor. An IM3 slope within 3 +- 0.3 and a margin of
-40 dB or more make a trustworthy IIP3.
+The twotone deck starts from the operating point and applies two tones about
+5.5 GHz from t = 0 at -54 dBm each, stepped to -48 dBm and -42 dBm (each step
+in phase with the running tones). With 10 MHz spacing the levels end at 0.3,
+0.54 and 0.78 us, and each is read over its last two beats (0.2 us).
+`benches/measure/twotone_pick.tcl` takes IIP3 from the pair of adjacent levels
+whose IM3 slope is within 3 +- 0.3 and whose IM3 stands 20 dB or more above
+the half-spacing bins, where no product falls, and marks the figure as not
+qualified where no pair does. The deck runs at fixed 2 ps steps with reltol
+1e-6, because steps that follow the envelope make IM3 of their own (the deck's
+comment gives the figures).
+
+The first two-tone deck started from a supply ramp and read its windows from
+0.4 us. At slow_cold IM3 then stood only 0.5 dB above the half-spacing bins
+at -48 dBm. The same deck without tones (`twotone_quiet` in `make
+records-twotone`) shows why: over that window the limiter's reference lim
+still rises by 72 mV, because its 160 emitters run at nanoamps when cold, and
+IC1 moves by 0.11%. The spectrum at the IM3 bins is then -156 dBV. Started
+from the operating point, nothing drifts and the same bins read -280 dBV. In
+`doc/records_twotone.txt` every corner now qualifies at -54 and -48 dBm: IIP3
+-7.40 dBm (tt), -9.25 dBm (slow_hot), -1.39 dBm (slow_cold) and -5.47 dBm
+(fast_cold), with IM3 slopes of 3.01 to 3.07 and IM3 54 to 76 dB above the
+half-spacing bins. Each 10 MHz run takes 43 to 50 minutes on the extracted
+core.
 
 ### Start-up bench
 
@@ -499,13 +517,69 @@ A trial with 1 uA drawn took QL to 29.3 nA.
 |---|---|
 | `xschem/` | The four leaf blocks and their symbols |
 | `spice/huallo.spice` | Top level and the coil model |
-| `benches/` | ngspice decks, the command benches (`rin_units.tcl`, `wired.tcl`) and `benches/measure/` the Tcl measurements that read their output |
+| `benches/` | ngspice decks, the command benches (`rin_units.tcl`, `wired.tcl`, `model.tcl`) and `benches/measure/` the Tcl measurements that read their output |
+| `model/` | The Verilog-A model of the LNA |
+| `plots/` | The datasheet's curves (`make curves`, `make curves-im3`) |
 | `jopt/` | J_opt study (Python) |
 | `layout/` | One KLayout script a block with its path list, the shared helpers, the via and current check, the currents collector and the wiring comparison |
 | `signoff/` | Sign-off configurations, the copy of the locked limits and the pending list |
 | `records/` | Configuration of the runs kept outside CI and the crossing corners |
-| `doc/` | Design review, design failures, J_opt curves and records |
-| `tests/` | Tests of the measurements, the via check, the wired netlist and the J_opt fit, with their inputs and planted cases in `tests/cases/` |
+| `doc/` | Datasheet, design review, design failures, curves and records |
+| `tests/` | Tests of the measurements, the model's fit, the curves, the via check, the wired netlist and the J_opt fit, with their inputs and planted cases in `tests/cases/`, and the planted faults of the sign-off in `tests/faults/` |
+
+## Model
+
+`model/huallo_lna.va` is a behavioural model of the whole LNA, written for
+OpenVAF (`make model`). Its input is rin in series with lin. The input voltage,
+plus a noise voltage vn, drives a compressive cubic,
+av (u - 4 u^3 / (3 vip3^2)), where vip3 is the amplitude of each tone at the
+two-tone intercept. The cubic drives a parallel RLC of 1 ohm whose peak gain
+is av at f0 with a quality factor q, and rfout follows the tank through rout
+with a DC level vout_dc. The band-pass uses `ddt` on internal nodes, because
+OpenVAF has no Laplace filters, and the resistive contributions make no noise
+of their own, so vn is the model's only noise.
+
+The `model` bench (`benches/model.tcl`, a command bench in
+`signoff/huallo.toml`) fits it at each corner from the extracted core and then
+runs it:
+
+1. `benches/model_ac.sp` on the transistors gives the input and output
+   impedance, the gain from rfin and from the source, and the input noise,
+   5.0 to 6.0 GHz.
+2. The twotone deck on the transistors with 100 MHz spacing, -54 and -48 dBm,
+   levels ending at 60 and 110 ns (30 ns after the step, because Q1's base
+   feed settles in about 6 ns), gives IIP3 as in the records.
+3. `benches/measure/model_fit.tcl` takes rin and lin from the input impedance
+   at 5.5 GHz, rout from the output impedance with the mixer load taken off,
+   and av, f0 and q from a least-squares fit of the open-circuit gain in band
+   (1/|H|^2 is linear in 1, f^2 and 1/f^2). vip3 and vn are the intercept and
+   the input noise moved from the source's EMF to rfin.
+4. The model runs `model_ac.sp` and the twotone deck with 10 MHz spacing, and
+   `benches/measure/model_check.tcl` compares gain and noise figure.
+
+It prints `gain_error_db`, the model's gain at 5.5 GHz less the transistors',
+in magnitude, and `iip3_dbm` from the model's own two-tone run, with the
+transistor figures (`transistor_*`), the fit (`fit_*`) and the in-band
+differences beside them. A corner takes about 6 minutes, nearly all of it the
+transistors' two-tone run. The records show the 100 MHz run within 0.3 to
+0.9 dB of the 10 MHz run at every corner (`doc/records_twotone.txt`), and the
+datasheet gives both.
+
+## Planted faults
+
+Each `[[fault]]` entry is a patch in `tests/faults/` that signoff applies to a
+copy of the project. It must fail its check there.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `le2_tenth.patch` | Le2 typed as 0.18 nH instead of 1.8 nH in the top level | iip3 on the model, -14.75 dBm at fast_cold (-10.1 to -13.7 dBm elsewhere). nf, S11 and gain still hold, and mu at tt too |
+| `l1_at_schematic_value.patch` | L1 left at the schematic's 5.3 nH instead of 4.52 nH | nf, 4.19 dB at slow_hot (3.89 dB clean), only 0.19 dB over the limit |
+| `foot_plate_without_via3.patch` | The plate under Q1's base bar drawn from Metal4 instead of Metal3 in `layout/cb_stage.py` | LVS of cb_stage, which finds the base net split in three (DRC stays clean) |
+
+The first two are in `signoff/huallo.toml` and the third in
+`signoff/cb_stage.toml`. In the CI run of 2772f96 the two circuit faults took
+682 s together, nearly all of it the model bench at four corners with Le2 at
+a tenth, and the layout fault 3 s.
 
 ## J_opt
 
@@ -516,4 +590,5 @@ J_opt at 1.22 mA/um2, and NF_MIN stays within 0.1 dB of its minimum down to
 0.257 mA/um2. Q1 is 32 units, the count at that low-density end, which also
 gives the input stage's best noise figure at the slow_hot band edge
 (`doc/jopt.png`). Measured silicon can put J_opt elsewhere, since the figure
-comes from the kit's model only.
+comes from the kit's model only. `doc/datasheet.rst` says so with its
+reference.
