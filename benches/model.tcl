@@ -25,15 +25,19 @@ proc tone_edits {timing level probes} {
     return $edits
 }
 
-proc pick {folder timing level} {
+proc measure {script folder args} {
     global project
-    dict with timing {}
-    set f1 [expr {5.5e9 - $spacing / 2.0}]
-    set f2 [expr {5.5e9 + $spacing / 2.0}]
-    if {[catch {exec tclsh [file join $project benches measure twotone_pick.tcl] \
-            --tones $f1 $f2 --times $step1 $step2 $stop --level $level $folder} output]} {
-        datafile::fail "twotone_pick.tcl: $output"
+    if {[catch {exec tclsh [file join $project benches measure $script.tcl] {*}$args $folder} output]} {
+        datafile::fail "$script.tcl: $output"
     }
+    return $output
+}
+
+# IIP3 of a two-tone run in FOLDER with TIMING, as a dict of its figures
+proc pick {folder timing level} {
+    dict with timing {}
+    set output [measure twotone_pick $folder --tones [expr {5.5e9 - $spacing / 2.0}] \
+        [expr {5.5e9 + $spacing / 2.0}] --times $step1 $step2 $stop --level $level]
     set figures {}
     foreach line [split $output \n] {
         if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -41,15 +45,12 @@ proc pick {folder timing level} {
         }
         dict set figures $name $value
     }
-    return $figures
-}
-
-proc measure {script folder args} {
-    global project
-    if {[catch {exec tclsh [file join $project benches measure $script.tcl] {*}$args $folder} output]} {
-        datafile::fail "$script.tcl: $output"
+    foreach name {iip3_dbm tone_dbm im3_slope} {
+        if {![dict exists $figures $name]} {
+            datafile::fail "twotone_pick.tcl printed no $name"
+        }
     }
-    return $output
+    return $figures
 }
 
 command::environment
@@ -75,10 +76,7 @@ set include [list {^\.include .*/spice/huallo\.spice$} ".include [file join $dir
 command::simulate $project model_ac $folder $model_header $include
 command::simulate $project twotone $folder $model_header \
     [concat $include [tone_edits $full [dict get $transistor tone_dbm] 0]]
-dict with full {}
-set level [dict get $transistor tone_dbm]
-set model [measure twotone_pick $folder --tones [expr {5.5e9 - $spacing / 2.0}] [expr {5.5e9 + $spacing / 2.0}] \
-    --times $step1 $step2 $stop --level $level]
+set model [pick $folder $full [dict get $transistor tone_dbm]]
 set compared [measure model_check $dir]
 
 # Figures
@@ -87,18 +85,7 @@ foreach {name value} $transistor {
         puts [format "transistor_%s = %s" $name $value]
     }
 }
-set figures {}
-foreach line [split $model \n] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-        dict set figures $name $value
-    }
-}
-foreach name {iip3_dbm im3_slope} {
-    if {![dict exists $figures $name]} {
-        datafile::fail "the model's two-tone run gave no $name"
-    }
-}
-puts "iip3_dbm = [dict get $figures iip3_dbm]"
-puts "model_im3_slope = [dict get $figures im3_slope]"
+puts "iip3_dbm = [dict get $model iip3_dbm]"
+puts "model_im3_slope = [dict get $model im3_slope]"
 puts $compared
 puts $fitted
