@@ -87,6 +87,11 @@ class Block:
         self.top.shapes(self.layer(layer, TEXT_PURPOSE)).insert(
             pya.DText(name, pya.DTrans(box.center().x, box.center().y)))
 
+    def label(self, name, layer, x, y):
+        """A net's name on its plate, text only, so that Magic's resistance extraction
+        hangs the npn13G2 terminals of the net there and not on an arbitrary node."""
+        self.top.shapes(self.layer(layer, TEXT_PURPOSE)).insert(pya.DText(name, pya.DTrans(x, y)))
+
     def write(self, folder):
         self.layout.write(f"{folder}/{self.name}.gds")
 
