@@ -19,7 +19,8 @@ DEVICES = [
     ("q.xdut.xbias.xqr2[{}].", 2, 250e-6, -252e-6),
     ("q.xdut.xbias.xqr3.qnp", 1, 240e-6, -241e-6),
     ("q.xdut.xbias.xqc.qnpn", 1, 300e-6, -302e-6),
-    ("q.xdut.xbias.xqs[{}].q", 3, 1e-6, -1.1e-6),
+    ("q.xdut.xbias.xqb[{}].q", 32, 0.5e-6, -0.6e-6),
+    ("q.xdut.xbias.xqs[{}].q", 32, 1e-6, -1.1e-6),
 ]
 
 
@@ -63,7 +64,11 @@ def test_known_sums(tmp_path, reverse):
     assert values["q1_collector_ma"] == pytest.approx(32 * 20e-3, rel=1e-5)
     assert values["q1_base_ma"] == pytest.approx(32 * 0.1e-3, rel=1e-3)
     assert values["q2_emitter_ma"] == pytest.approx(14 * 0.251, rel=1e-5)
+    assert values["q2_base_ma"] == pytest.approx(14 * 1e-3, rel=1e-3)
     assert values["q3_emitter_ma"] == pytest.approx(3.02, rel=1e-5)
+    assert values["q3_base_ma"] == pytest.approx(0.02, rel=1e-3)
+    assert values["core_emitter_ma"] == pytest.approx(32 * 0.6e-3, rel=1e-5)
+    assert values["slave_emitter_ma"] == pytest.approx(32 * 1.1e-3, rel=1e-5)
     # the sink carries the emitter current less the mixer's 0.44 mA
     assert values["q3_sink_ma"] == pytest.approx(3.02 - 0.44, rel=1e-5)
     assert values["rep1_emitter_ma"] == pytest.approx(8 * 16.2e-3, rel=1e-5)

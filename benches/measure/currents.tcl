@@ -14,6 +14,8 @@ set groups {
     rep2  q.xdut.xbias.xqr2\[  2
     rep3  q.xdut.xbias.xqr3.   1
     clamp q.xdut.xbias.xqc.    1
+    qb    q.xdut.xbias.xqb\[   32
+    qs    q.xdut.xbias.xqs\[   32
 }
 set mixer_load 1000.0
 
@@ -92,12 +94,16 @@ datafile::print [list \
     q1_base_ma [expr {[current $sums q1 ie] - [current $sums q1 ic]}] \
     q2_emitter_ma [current $sums q2 ie] \
     q2_collector_ma [current $sums q2 ic] \
+    q2_base_ma [expr {[current $sums q2 ie] - [current $sums q2 ic]}] \
     q3_emitter_ma $q3_emitter \
     q3_collector_ma [current $sums q3 ic] \
+    q3_base_ma [expr {$q3_emitter - [current $sums q3 ic]}] \
     q3_sink_ma [expr {$q3_emitter - $rfout / $mixer_load * 1e3}] \
     rep1_emitter_ma [current $sums rep1 ie] \
     rep2_emitter_ma [current $sums rep2 ie] \
     rep3_emitter_ma [current $sums rep3 ie] \
+    core_emitter_ma [current $sums qb ie] \
+    slave_emitter_ma [current $sums qs ie] \
     rail_feed_ma [expr {[current $sums q1 ic] + [current $sums clamp ie]}] \
     supply_ma [expr {$supply * 1e3}] \
     bias_supply_ma [expr {$supply * 1e3 - [current $sums q2 ic] - [current $sums q3 ic]}]]
