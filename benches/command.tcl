@@ -17,11 +17,14 @@ proc command::environment {} {
     }
 }
 
-# Writes the bench deck NAME into FOLDER as NAME.run.sp, after its title
-# the lines in HEADER, with each of EDITS (a line pattern and its
-# replacement) made exactly once, and runs it there
-proc command::simulate {project name folder header {edits {}}} {
-    set deck [datafile::read_text [file join $project benches $name.sp]]
+# Writes the bench deck NAME (benches/NAME.sp, or the file DECK) into FOLDER
+# as NAME.run.sp, after its title the lines in HEADER, with each of EDITS (a
+# line pattern and its replacement) made exactly once, and runs it there
+proc command::simulate {project name folder header {edits {}} {deck ""}} {
+    if {$deck eq ""} {
+        set deck [file join $project benches $name.sp]
+    }
+    set deck [datafile::read_text $deck]
     set deck [string map [list {$ROOT} $project] $deck]
     foreach {pattern replacement} $edits {
         if {[regsub -all -line $pattern $deck $replacement deck] != 1} {
@@ -44,12 +47,13 @@ proc command::simulate {project name folder header {edits {}}} {
     }
 }
 
-# Runs the bench deck NAME on the cells in CELLS, in the run folder, and
-# prints what its measurement script prints
-proc command::run_deck {project name cells} {
+# Runs the bench deck NAME (or the file DECK) on the cells in CELLS, in the
+# run folder, and prints what its measurement script prints, given ARGUMENTS
+# before the folder
+proc command::run_deck {project name cells {arguments {}} {deck ""}} {
     set dir $::env(SIGNOFF_DIR)
-    simulate $project $name $dir [list ".include $::env(SIGNOFF_HEADER)" ".include $cells"]
-    if {[catch {exec tclsh [file join $project benches measure $name.tcl] $dir} output]} {
+    simulate $project $name $dir [list ".include $::env(SIGNOFF_HEADER)" ".include $cells"] {} $deck
+    if {[catch {exec tclsh [file join $project benches measure $name.tcl] {*}$arguments $dir} output]} {
         datafile::fail "$name.tcl: $output"
     }
     puts $output

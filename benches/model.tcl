@@ -1,11 +1,11 @@
 # The Verilog-A model fitted to the transistors at the corner, and run
 #
-# The transistors give the input and output impedance, the gain and the
+# The transistors, with the counted wiring put back, give the input and output impedance, the gain and the
 # noise in band (model_ac) and a short in-band two-tone run with 100 MHz
 # spacing. The model then runs the same small-signal deck, for its agreement,
 # and the two-tone deck with the specification's 10 MHz spacing.
 
-source [file join [file dirname [file normalize [info script]]] command.tcl]
+source [file join [file dirname [file normalize [info script]]] wiring.tcl]
 
 set project [pwd]
 set osdi [file join $project build model huallo_lna.osdi]
@@ -58,7 +58,7 @@ if {![file isfile $osdi]} {
     datafile::fail "no compiled model $osdi (make model)"
 }
 set dir $::env(SIGNOFF_DIR)
-set header [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+set header [list ".include $::env(SIGNOFF_HEADER)" ".include [wired_cells $project]"]
 
 # Transistors
 command::simulate $project model_ac $dir $header

@@ -3,12 +3,12 @@
 # The extraction joins the four single-emitter QA units (collector and base
 # on core_base, emitter on vss) into one npn13g2 with nx=4, which then takes
 # one mismatch draw instead of four. This bench splits that device again and
-# runs the rin deck on the result.
+# runs the rin deck on the result, with the counted wiring put back.
 #
 #   tclsh benches/rin_units.tcl             one run, from signoff (command bench)
 #   tclsh benches/rin_units.tcl split FILE  prints FILE with QA split
 
-source [file join [file dirname [file normalize [info script]]] command.tcl]
+source [file join [file dirname [file normalize [info script]]] wiring.tcl]
 
 set units 4
 set project [pwd]
@@ -57,7 +57,6 @@ if {[lindex $argv 0] eq "split"} {
     exit 0
 }
 
-command::environment
 set cells [file join $::env(SIGNOFF_DIR) cells_units.spice]
-command::write_file $cells [split_units [datafile::read_text $::env(SIGNOFF_NETLIST)]]
+command::write_file $cells [split_units [datafile::read_text [wired_cells $project]]]
 command::run_deck $project rin $cells

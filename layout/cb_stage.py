@@ -161,12 +161,19 @@ def draw():
     # CR to CB bottom plates
     block.box("Metal5", 61.0, 35.0, 64.1, 60.0)
 
+    # Q1's base label where the foot plate meets CB
+    # Magic's resistance extraction hangs every npn13G2 terminal of a net on its
+    # label, or on an arbitrary node (RB's head) when it has none.
+    block.label("b", "TopMetal1", ax, 74.6)
+
     # ports
+    # e sits where the fingers leave the DC block's plate and lim on QL's base
+    # feed, because the extraction puts the terminals of those nets at their pins.
     block.pin("rfin", "Metal5", 0.0, ay - 1.0, 2.0, ay + 1.0)
-    block.pin("e", "TopMetal1", 0.6, 118.0, 2.6, 120.0)
+    block.pin("e", "TopMetal1", 55.85, ay - 1.0, 57.85, ay + 1.0)
     block.pin("c", "TopMetal1", 129.0, ay - 1.0, 131.0, ay + 1.0)
     block.pin("vb", "Metal2", 112.5, 0.0, 113.5, 1.0)
-    block.pin("lim", "Metal2", qx - 2.4, 0.0, qx - 1.4, 1.0)
+    block.pin("lim", "Metal2", qx - 2.1, qy - 3.0, qx - 1.7, qy - 2.0)
     block.pin("vdd", "Metal2", qx + 5.5, 0.0, qx + 6.5, 1.0)
     block.pin("rail", "TopMetal1", 20.0, 0.6, 22.0, 2.6)
     block.pin("vss", "Metal5", 40.0, 0.0, 42.0, 2.0)

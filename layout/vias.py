@@ -1,6 +1,7 @@
 """Cuts, metal squares and current density of the drawn core's current paths.
 
-python3 layout/vias.py --gds build/gds --currents build/currents.txt [--out build/paths.tsv] PATHS.toml ...
+python3 layout/vias.py --gds build/gds --currents build/currents.txt --schematics build/lvs
+    [--out build/paths.tsv] PATHS.toml ...
 
 Each PATHS.toml lists one block's paths (layout/BLOCK.paths.toml); the block is the
 file's name. Exit status 1 on any violation, an open path or a missing input.
@@ -11,7 +12,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import LAYERS, pya  # noqa: E402
+from common import LAYERS, METALS, TEXT_PURPOSE, pya  # noqa: E402
 
 # SG13G2 Process Specification, sections 2.14 and 2.15, and the kit's Magic
 # extraction rules (typical). TopVia2 has no current figure there, so it is
@@ -36,9 +37,18 @@ CONTACT_PITCH = 0.34
 MARGIN = 1.10
 
 # The budget table's paths, every one of which must be listed
-REQUIRED = ["q1_emitter", "q1_base", "q1_collector", "q2_emitter", "q2_collector",
-            "q3_collector", "q3_emitter", "q3_sink", "rep1_emitter", "rep2_emitter",
-            "rail_feed", "vdd_main", "vss_main"]
+REQUIRED = ["q1_emitter", "q1_base", "q1_collector", "q2_emitter", "q2_collector", "q2_base",
+            "q3_collector", "q3_emitter", "q3_sink", "q3_base", "rep1_emitter", "rep2_emitter",
+            "core_emitter", "slave_emitter", "rail_feed", "vdd_main", "vss_main"]
+
+# Magic's resistance extraction puts every npn13G2 terminal of a net on the
+# net's label and gives the wires between them no resistance. The segments of
+# such a path between the units and the label are counted here for the wired
+# benches; the ones beyond it (extracted = true) are left to the extraction.
+NPN = "npn13g2"
+
+# Segments that touch closer than this are joined (um)
+TOUCH = 0.005
 
 
 class CheckError(Exception):
@@ -80,11 +90,27 @@ def read_paths(path):
     paths = data.get("path")
     if not paths:
         raise CheckError(f"{path}: no [[path]] entries")
+    quiet = data.get("quiet", {})
+    if not (isinstance(quiet, dict) and all(isinstance(reason, str) and reason for reason in quiet.values())):
+        raise CheckError(f"{path}: [quiet] must give each net a reason")
     for entry in paths:
         for key in ("name", "current", "cuts_ohm", "metal_ohm", "segment"):
             if key not in entry:
                 raise CheckError(f"{path}: path {entry.get('name', '?')} has no {key}")
         entry["block"] = block
+        entry["quiet"] = quiet
+        nets = entry.get("nets", [])
+        if not (isinstance(nets, list) and all(isinstance(net, str) for net in nets)):
+            raise CheckError(f"{path}: path {entry['name']}: nets must be a list of names")
+        if through_npn(entry):
+            label = entry.get("label")
+            if not (isinstance(label, list) and len(label) == 3 and label[0] in METALS
+                    and all(isinstance(value, (int, float)) for value in label[1:])):
+                raise CheckError(f"{path}: path {entry['name']} reaches npn13G2 terminals and needs "
+                                 f"label = [metal, x, y], where the extraction puts them")
+        elif "label" in entry or any(segment.get("extracted") for segment in entry["segment"]):
+            raise CheckError(f"{path}: path {entry['name']} reaches no npn13G2 terminal, so the extraction "
+                             f"counts it whole: it takes no label and no extracted segments")
         for segment in entry["segment"]:
             layer = segment.get("layer")
             if layer not in CUT_OHM and layer not in SHEET_OHM:
@@ -99,10 +125,44 @@ def read_paths(path):
             share = segment.get("share")
             if not (isinstance(share, (int, float)) and 0 < share <= 1):
                 raise CheckError(f"{path}: path {entry['name']}: share must be in (0, 1]")
+            if not isinstance(segment.get("extracted", False), bool):
+                raise CheckError(f"{path}: path {entry['name']}: extracted must be true or false")
             repeat = segment.get("repeat", [1, 1, 0.0, 0.0])
             if len(repeat) != 4 or repeat[0] < 1 or repeat[1] < 1:
                 raise CheckError(f"{path}: path {entry['name']}: repeat must be [nx, ny, dx, dy]")
     return paths
+
+
+def through_npn(entry):
+    return any(term.lower().split(":")[0] == NPN for term in entry.get("far", []))
+
+
+def counted_by_wire(entry, segment):
+    """Is the segment left to the wired benches, because the extraction gives it no resistance?"""
+    return through_npn(entry) and not segment.get("extracted", False)
+
+
+def schematic_nets(path):
+    """Every net of the subcircuit in a schematic netlist, ports included."""
+    if not os.path.isfile(path):
+        raise CheckError(f"missing schematic {path}")
+    nets = set()
+    with open(path) as handle:
+        text = handle.read().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            nets.update(word.lower() for word in words[2:] if "=" not in word)
+        elif key[0] in "xrcqmd":
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            # an X line ends with its model, the others with a value or a model
+            nets.update(nodes[:-1])
+    if not nets:
+        raise CheckError(f"{path}: no nets")
+    return nets
 
 
 class Geometry:
@@ -116,6 +176,27 @@ class Geometry:
         self.top = self.layout.top_cell()
         self.dbu = self.layout.dbu
         self.regions = {}
+
+    def texts(self, name):
+        """Text labels of a net in the top cell, as (metal, x, y) in um."""
+        found = []
+        for metal in METALS:
+            index = self.layout.find_layer(LAYERS[metal][0], TEXT_PURPOSE)
+            if index is None:
+                continue
+            for shape in self.top.shapes(index).each():
+                if shape.is_text() and shape.text.string.lower() == name.lower():
+                    point = shape.text.trans.disp
+                    found.append((metal, point.x * self.dbu, point.y * self.dbu))
+        return found
+
+    def units(self):
+        """Bounding boxes of the npn13G2 units placed in the top cell."""
+        boxes = []
+        for instance in self.top.each_inst():
+            if instance.cell.name.lower().startswith(NPN):
+                boxes.append(instance.bbox())
+        return boxes
 
     def region(self, layer):
         if layer not in self.regions:
@@ -194,12 +275,12 @@ def limit_ma(layer, width):
 
 def measure_path(entry, geometry, current_ma):
     """Resistance of cuts and of metal (ohm, power-weighted) and the worst load of any segment."""
-    cuts_ohm = 0.0
-    metal_ohm = 0.0
+    ohm = {(wired, kind): 0.0 for wired in (True, False) for kind in ("cuts", "metal")}
     worst = []
     for segment in entry["segment"]:
         layer = segment["layer"]
         share = segment["share"]
+        wired = counted_by_wire(entry, segment)
         for x1, y1, x2, y2 in copies(segment):
             box = geometry.box(x1, y1, x2, y2)
             where = f"{layer} [{x1:.2f}, {y1:.2f}, {x2:.2f}, {y2:.2f}]"
@@ -210,7 +291,7 @@ def measure_path(entry, geometry, current_ma):
                 if count == 0:
                     raise CheckError(f"path {entry['name']}: no {layer} cut in {where}")
                 if not head:
-                    cuts_ohm += CUT_OHM[layer] / count * share ** 2
+                    ohm[wired, "cuts"] += CUT_OHM[layer] / count * share ** 2
                 worst.append((carried / count / CUT_MA[layer], f"{where}: {count:.4g} {'contacts in a head' if head else 'cuts'}, "
                               f"{carried / count:.3f} mA a cut against {CUT_MA[layer]} mA"))
             else:
@@ -218,15 +299,125 @@ def measure_path(entry, geometry, current_ma):
                     squares, width = geometry.squares(layer, box, segment["along"])
                 except CheckError as error:
                     raise CheckError(f"path {entry['name']}: {where}: {error}") from None
-                metal_ohm += SHEET_OHM[layer] * squares * share ** 2
+                ohm[wired, "metal"] += SHEET_OHM[layer] * squares * share ** 2
                 limit = limit_ma(layer, width)
                 worst.append((carried / limit, f"{where}: {width:.3f} um wide, "
                               f"{carried:.3f} mA against {limit:.3f} mA"))
-    return cuts_ohm, metal_ohm, max(worst)
+    return ohm, max(worst)
 
 
-def check(path_files, gds_folder, currents_file, required=REQUIRED):
-    """Returns (rows, balances, failures); rows and balances are dicts for printing."""
+# Layers from the bottom up, cuts between the metals they join
+LEVELS = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+
+
+def adjacent(first, second):
+    """Do two segment copies touch on one layer, or on a cut and a metal it joins?
+
+    Two cuts a level apart join as well, through the pad between them that a
+    path list leaves out.
+    """
+    (layer_a, box_a), (layer_b, box_b) = first, second
+    if not box_a.enlarged(round(TOUCH * 1000), round(TOUCH * 1000)).overlaps(box_b):
+        return False
+    if layer_a == layer_b:
+        return True
+    step = abs(LEVELS.index(layer_a) - LEVELS.index(layer_b))
+    cuts = (layer_a in CUT_OHM) + (layer_b in CUT_OHM)
+    return (step == 1 and cuts == 1) or (step == 2 and cuts == 2)
+
+
+def check_sides(entry, geometry):
+    """Failures where a segment is counted on the wrong side of the label.
+
+    Removing the segments under the label splits the path in two: the part that
+    still reaches the units is the wired benches', the rest the extraction's. A
+    segment on the units' side marked extracted is counted by neither, and one
+    beyond the label left unmarked is counted twice.
+    """
+    metal, x, y = entry["label"]
+    name = entry["name"]
+    texts = geometry.texts(entry["net"])
+    if not texts:
+        return [f"path {name}: no text label {entry['net']} in {entry['block']}, so the extraction "
+                f"puts its npn13G2 terminals on an arbitrary node"]
+    if len(texts) > 1:
+        places = ", ".join(f"{layer} ({tx:.3f}, {ty:.3f})" for layer, tx, ty in texts)
+        return [f"path {name}: net {entry['net']} carries {len(texts)} text labels ({places}), "
+                f"and the extraction takes one of them"]
+    layer, tx, ty = texts[0]
+    if layer != metal or abs(tx - x) > TOUCH or abs(ty - y) > TOUCH:
+        return [f"path {name}: the label of {entry['net']} is on {layer} at ({tx:.3f}, {ty:.3f}), "
+                f"not on {metal} at ({x}, {y})"]
+    label_box = geometry.box(x - TOUCH, y - TOUCH, x + TOUCH, y + TOUCH)
+    if (geometry.region(metal) & pya.Region(label_box)).is_empty():
+        return [f"path {name}: the label at ({x}, {y}) is on no {metal}"]
+
+    copies_list = []
+    for index, segment in enumerate(entry["segment"]):
+        for x1, y1, x2, y2 in copies(segment):
+            copies_list.append((index, segment["layer"], geometry.box(x1, y1, x2, y2)))
+    under = {position for position, (index, layer, box) in enumerate(copies_list)
+             if layer == metal and box.overlaps(label_box)}
+    if not under:
+        return [f"path {name}: the label at ({x}, {y}) lies in none of the path's {metal} segments"]
+    units = geometry.units()
+    reached = set()
+    frontier = [position for position, (index, layer, box) in enumerate(copies_list)
+                if position not in under and any(box.overlaps(unit) for unit in units)]
+    reached.update(frontier)
+    while frontier:
+        current = frontier.pop()
+        for position, item in enumerate(copies_list):
+            if position in reached or position in under:
+                continue
+            if adjacent(copies_list[current][1:], item[1:]):
+                reached.add(position)
+                frontier.append(position)
+
+    failures = []
+    for position, (index, layer, box) in enumerate(copies_list):
+        if position in under:
+            continue
+        segment = entry["segment"][index]
+        where = f"{layer} [{box.left * geometry.dbu:.2f}, {box.bottom * geometry.dbu:.2f}, " \
+                f"{box.right * geometry.dbu:.2f}, {box.top * geometry.dbu:.2f}]"
+        if position in reached and segment.get("extracted"):
+            failures.append(f"path {name}: {where} lies between the units and the label but is marked "
+                            f"extracted, so neither the extraction nor the wired benches count it")
+        elif position not in reached and not segment.get("extracted"):
+            failures.append(f"path {name}: {where} lies beyond the label from the units, so the extraction "
+                            f"counts it and the wired benches would count it again")
+    return failures
+
+
+def check_nets(entries, schematics):
+    """Failures for nets of each block's schematic that no path lists and [quiet] does not name."""
+    failures = []
+    blocks = {}
+    for entry in entries:
+        blocks.setdefault(entry["block"], []).append(entry)
+    for block, listed in blocks.items():
+        nets = schematic_nets(os.path.join(schematics, f"{block}.spice"))
+        quiet = {net.lower() for net in listed[0]["quiet"]}
+        covered = set()
+        for entry in listed:
+            covered.update(net.lower() for net in [entry.get("net", "")] + entry.get("nets", []) if net)
+        for net in sorted(nets - covered - quiet):
+            failures.append(f"net {net} of {block} is in no path list and not quiet")
+        for net in sorted(quiet - nets):
+            failures.append(f"quiet net {net} is not in the schematic of {block}")
+        for net in sorted(quiet & covered):
+            failures.append(f"net {net} of {block} is both quiet and in a path list")
+    return failures
+
+
+def check(path_files, gds_folder, currents_file, required=REQUIRED, schematics=None):
+    """Returns (rows, balances, failures); rows and balances are dicts for printing.
+
+    With schematics (the folder of the blocks' LVS netlists), every net of a
+    block must also be in a path list or named quiet.
+    """
     currents = read_currents(currents_file)
     entries = []
     for path_file in path_files:
@@ -239,6 +430,8 @@ def check(path_files, gds_folder, currents_file, required=REQUIRED):
     for name in required:
         if name not in names:
             failures.append(f"path {name} of the budget table is not listed")
+    if schematics is not None:
+        failures.extend(check_nets(entries, schematics))
 
     geometries = {}
     rows = {}
@@ -251,12 +444,17 @@ def check(path_files, gds_folder, currents_file, required=REQUIRED):
         largest, corner = currents[entry["current"]]
         current = largest * MARGIN
         try:
-            cuts_ohm, metal_ohm, (load, worst) = measure_path(entry, geometries[block], current)
+            ohm, (load, worst) = measure_path(entry, geometries[block], current)
         except CheckError as error:
             failures.append(str(error))
             continue
+        if through_npn(entry):
+            failures.extend(check_sides(entry, geometries[block]))
+        cuts_ohm = ohm[True, "cuts"] + ohm[False, "cuts"]
+        metal_ohm = ohm[True, "metal"] + ohm[False, "metal"]
         row = {"name": entry["name"], "block": block, "current": current, "corner": corner,
                "cuts": cuts_ohm, "metal": metal_ohm, "cuts_budget": entry["cuts_ohm"],
+               "wired_cuts": ohm[True, "cuts"], "wired_metal": ohm[True, "metal"],
                "metal_budget": entry["metal_ohm"], "load": load, "worst": worst,
                "net": entry.get("net", ""), "far": entry.get("far", []), "replica": entry.get("replica")}
         rows[entry["name"]] = row
@@ -288,12 +486,13 @@ def check(path_files, gds_folder, currents_file, required=REQUIRED):
 
 
 def table(rows, balances):
-    lines = ["| Path | Block | Current (mA) | Cuts (ohm) | Metal (ohm) | Budget (ohm) | Worst load |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Path | Block | Current (mA) | Cuts (ohm) | Metal (ohm) | Budget (ohm) | Worst load "
+             "| Wired, cuts + metal (ohm) |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows.values():
         lines.append(f"| {row['name']} | {row['block']} | {row['current']:.3f} ({row['corner']}) | "
                      f"{row['cuts']:.3f} | {row['metal']:.3f} | {row['cuts_budget']} + {row['metal_budget']} | "
-                     f"{row['load'] * 100:.0f}% |")
+                     f"{row['load'] * 100:.0f}% | {row['wired_cuts']:.3f} + {row['wired_metal']:.3f} |")
     for balance in balances:
         lines.append(f"replica {balance['name']}: {balance['scaled']:.3f} ohm over its ratio of "
                      f"{balance['ratio']:g}, against {balance['stage']:.3f} ohm of {balance['of']} "
@@ -302,24 +501,30 @@ def table(rows, balances):
 
 
 def write_resistances(rows, path):
-    """Path resistances at 27 C for the wired bench: block, net, far terminals, cuts, metal."""
+    """Path resistances at 27 C for the wired benches, which add the part between
+    the units and the label: block, net, far terminals, then cuts and metal of
+    that part and of the part that the extraction counts."""
     with open(path, "w") as handle:
-        handle.write("# Generated by layout/vias.py: path block net far cuts_ohm metal_ohm\n")
+        handle.write("# Generated by layout/vias.py: path block net far wired_cuts_ohm wired_metal_ohm "
+                     "extracted_cuts_ohm extracted_metal_ohm\n")
         for row in rows.values():
             far = ",".join(row["far"]) or "-"
             handle.write(f"{row['name']} {row['block']} {row['net'] or '-'} {far} "
-                         f"{row['cuts']:.6g} {row['metal']:.6g}\n")
+                         f"{row['wired_cuts']:.6g} {row['wired_metal']:.6g} "
+                         f"{row['cuts'] - row['wired_cuts']:.6g} {row['metal'] - row['wired_metal']:.6g}\n")
 
 
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", required=True)
     parser.add_argument("--currents", required=True)
+    parser.add_argument("--schematics", required=True)
     parser.add_argument("--out")
     parser.add_argument("paths", nargs="+")
     options = parser.parse_args(argv)
     try:
-        rows, balances, failures = check(options.paths, options.gds, options.currents)
+        rows, balances, failures = check(options.paths, options.gds, options.currents,
+                                         schematics=options.schematics)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

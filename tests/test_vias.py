@@ -210,11 +210,125 @@ def test_missing_layout_fails(strip):
 def test_command_exit_status(strip):
     folder, currents = strip
     good = write(folder / "strip.paths.toml", STRIP_PATHS)
-    command = [sys.executable, os.path.join(ROOT, "layout", "vias.py"), "--gds", str(folder), "--currents", currents]
+    write(folder / "strip.spice", ".subckt strip a\n.ends\n")
+    command = [sys.executable, os.path.join(ROOT, "layout", "vias.py"), "--gds", str(folder), "--currents", currents,
+               "--schematics", str(folder)]
     result = subprocess.run(command + [good], capture_output=True, text=True)
     # the whole budget table is missing here, so the command fails
     assert result.returncode == 1 and "q1_emitter of the budget table is not listed" in result.stderr
     assert "| strip | strip | 1.100 (tt) | 2.250 | 0.880 |" in result.stdout
+
+
+# A unit at the left end of a Metal2 line, the label in its middle and a
+# resistor's head at the right end: the extraction counts the line beyond the
+# label, and the wired benches the rest.
+UNIT_LINE = [("Metal2", 0.0, 0.0, 12.0, 1.0)]
+
+UNIT_PATHS = """
+[quiet]
+vss = "ground"
+
+[[path]]
+name = "line"
+current = "strip"
+cuts_ohm = 0.0
+metal_ohm = 2.0
+net = "n1"
+far = ["npn13g2:e"]
+label = ["Metal2", 6.5, 0.5]
+
+[[path.segment]]
+layer = "Metal2"
+box = [0.0, 0.0, 6.0, 1.0]
+along = "x"
+share = 1.0
+
+[[path.segment]]
+layer = "Metal2"
+box = [6.0, 0.0, 7.0, 1.0]
+along = "x"
+share = 1.0
+
+[[path.segment]]
+layer = "Metal2"
+box = [7.0, 0.0, 12.0, 1.0]
+along = "x"
+share = 1.0
+extracted = true
+"""
+
+
+def draw_unit(path, labels=(("n1", 6.5, 0.5),)):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("unit")
+    unit = layout.create_cell("npn13G2_test")
+    unit.shapes(layout.layer(1, 0)).insert(db.DBox(-1.0, -0.5, 1.0, 1.5))
+    top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(0.0, 0.0)))
+    for layer, x1, y1, x2, y2 in UNIT_LINE:
+        top.shapes(layout.layer(*vias.LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+    for name, x, y in labels:
+        top.shapes(layout.layer(vias.LAYERS["Metal2"][0], 25)).insert(db.DText(name, db.DTrans(x, y)))
+    layout.write(str(path))
+
+
+@pytest.fixture
+def unit(tmp_path):
+    write(tmp_path / "currents.txt", "strip 1.0 tt\n")
+    write(tmp_path / "unit.spice", ".subckt unit n1 vss\nXQ n2 n3 n1 vss npn13g2 Nx=1\n.ends\n")
+    return tmp_path
+
+
+def check_unit(folder, text, labels=(("n1", 6.5, 0.5),)):
+    draw_unit(folder / "unit.gds", labels)
+    paths = write(folder / "unit.paths.toml", text)
+    return vias.check([paths], str(folder), str(folder / "currents.txt"), required=[], schematics=str(folder))
+
+
+def test_label_splits_the_path(unit):
+    rows, balances, failures = check_unit(unit, UNIT_PATHS.replace('vss = "ground"', 'vss = "ground"\nn2 = "x"\nn3 = "y"'))
+    assert failures == []
+    # seven squares to the label's far edge for the wired benches, five beyond
+    assert rows["line"]["wired_metal"] == pytest.approx(7 * 0.088, rel=1e-6)
+    assert rows["line"]["metal"] == pytest.approx(12 * 0.088, rel=1e-6)
+
+
+@pytest.mark.parametrize("edit, message", [
+    # the far part left unmarked: counted by the extraction and again by the wired benches
+    (("extracted = true\n", ""), "counts it and the wired benches would count it again"),
+    # the units' part marked: counted by neither
+    (('box = [0.0, 0.0, 6.0, 1.0]\nalong = "x"\nshare = 1.0\n',
+      'box = [0.0, 0.0, 6.0, 1.0]\nalong = "x"\nshare = 1.0\nextracted = true\n'), "neither the extraction nor"),
+    # the label stated where it is not drawn
+    (('label = ["Metal2", 6.5, 0.5]', 'label = ["Metal2", 3.0, 0.5]'), "the label of n1 is on Metal2 at (6.500, 0.500)"),
+])
+def test_wrong_side_fails(unit, edit, message):
+    text = UNIT_PATHS.replace('vss = "ground"', 'vss = "ground"\nn2 = "x"\nn3 = "y"').replace(*edit)
+    rows, balances, failures = check_unit(unit, text)
+    assert any(message in failure for failure in failures), failures
+
+
+@pytest.mark.parametrize("labels, message", [
+    ((), "no text label n1"),
+    ((("n1", 6.5, 0.5), ("n1", 11.0, 0.5)), "carries 2 text labels"),
+])
+def test_missing_or_second_label_fails(unit, labels, message):
+    text = UNIT_PATHS.replace('vss = "ground"', 'vss = "ground"\nn2 = "x"\nn3 = "y"')
+    rows, balances, failures = check_unit(unit, text, labels)
+    assert any(message in failure for failure in failures), failures
+
+
+def test_unlisted_and_stale_nets_fail(unit):
+    text = UNIT_PATHS.replace('vss = "ground"', 'vss = "ground"\nn3 = "y"\nn9 = "gone"')
+    rows, balances, failures = check_unit(unit, text)
+    assert "net n2 of unit is in no path list and not quiet" in failures
+    assert "quiet net n9 is not in the schematic of unit" in failures
+
+
+def test_npn_path_without_label_fails(unit):
+    text = UNIT_PATHS.replace('label = ["Metal2", 6.5, 0.5]\n', "")
+    with pytest.raises(vias.CheckError, match="needs label"):
+        check_unit(unit, text)
 
 
 def test_layout_as_drawn_before_the_repair(tmp_path):
@@ -255,7 +369,8 @@ def draw_blocks(project, blocks):
 
 def check_copy(project):
     lists = sorted(str(path) for path in (project / "layout").glob("*.paths.toml"))
-    return vias.check(lists, str(project / "gds"), os.path.join(CASES, "currents.txt"))
+    return vias.check(lists, str(project / "gds"), os.path.join(CASES, "currents.txt"),
+                      schematics=os.path.join(ROOT, "build", "lvs"))
 
 
 @pytest.fixture(scope="module")

@@ -29,7 +29,10 @@ def test_typical_values_at_27_c():
     found = resistors(wire(27, "typ"))
     assert found["Rwired_q1_emitter"] == ("e", "e__wired_q1_emitter", pytest.approx(0.3, rel=1e-5))
     assert found["Rwired_q1_collector"][2] == pytest.approx(0.9, rel=1e-5)
+    # only the part between the units and the label: the extraction has the rest
     assert found["Rwired_q2_collector"][2] == pytest.approx(1.5, rel=1e-5)
+    # a path that the extraction counts whole gets no resistor
+    assert "Rwired_rail_feed" not in found
 
 
 @pytest.mark.parametrize("temp, corner, expected", [
@@ -61,10 +64,10 @@ def test_header_corner():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("q1_emitter cb_stage e npn13g2:e 0.2\n", "expected 'path block net far"),
-    ("q1_emitter cb_stage e npn13g2:e 0.2 x\n", "not a finite number"),
-    ("q1_emitter cb_stage nowhere npn13g2:e 0.2 0.1\n", "no terminal npn13g2:e on net nowhere"),
-    ("q1_base cb_stage rail npn13g2:b 0.2 0.1\n", "no terminal npn13g2:b on net rail"),
+    ("q1_emitter cb_stage e npn13g2:e 0.2 0.1\n", "expected 'path block net far"),
+    ("q1_emitter cb_stage e npn13g2:e 0.2 x 0 0\n", "not a finite number"),
+    ("q1_emitter cb_stage nowhere npn13g2:e 0.2 0.1 0 0\n", "no terminal npn13g2:e on net nowhere"),
+    ("q1_base cb_stage rail npn13g2:b 0.2 0.1 0 0\n", "no terminal npn13g2:b on net rail"),
     ("# nothing\n", "no paths"),
 ])
 def test_damaged_paths_fail(tmp_path, text, message):
