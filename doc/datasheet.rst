@@ -451,8 +451,12 @@ J_opt
 The kit's model puts the optimal-noise current density of npn13G2 at
 5.5 GHz, J_opt, at 1.22 mA/um2, and NF_MIN stays within 0.1 dB of its minimum
 down to 0.257 mA/um2 (``make jopt``, schematic device runs). Q1 runs at the
-low-density end of that plateau, 32 emitters of 0.07 x 0.90 um at 0.52 mA,
-because that gives the input stage its best noise figure at 50 ohm. Measured
+low-density end of that plateau, 32 emitters of 0.07 x 0.90 um at 0.52 mA.
+The input stage alone at 50 ohm would still gain a little from more units
+(3.216 dB at 32, 3.165 dB at 40 and 3.118 dB at 60 units at the slow_hot
+band edge, ``doc/jopt_count.csv``), but every unit adds collector
+capacitance to the tank, which then needs a smaller L1 with more loss, and
+the device study does not count that. We took the plateau's end. Measured
 J_opt can differ from the kit's prediction. "A Circuit Designer's Perspective
 on Transistor Modelling Challenges for 6G, Fiberoptics, and Quantum Computing
 ICs", section II.A, reports measured J_opt of SiGe HBT amplifiers near the

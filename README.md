@@ -587,8 +587,11 @@ The study (`make jopt`, schematic-level device runs) sweeps NF_MIN of a single
 npn13G2 at 5.5 GHz, fitting the noise parameters from `.noise` runs at several
 source impedances. The kit model puts
 J_opt at 1.22 mA/um2, and NF_MIN stays within 0.1 dB of its minimum down to
-0.257 mA/um2. Q1 is 32 units, the count at that low-density end, which also
-gives the input stage's best noise figure at the slow_hot band edge
-(`doc/jopt.png`). Measured silicon can put J_opt elsewhere, since the figure
+0.257 mA/um2. Q1 is 32 units, the count at that low-density end. The input
+stage alone would still gain a little from more units at the slow_hot band
+edge (3.216 dB at 32, 3.165 dB at 40 and 3.118 dB at 60 units,
+`doc/jopt_count.csv`), but each unit adds collector capacitance to the tank,
+which then needs a smaller L1 with more loss, and the study does not count
+that (`doc/jopt.png`). Measured silicon can put J_opt elsewhere, since the figure
 comes from the kit's model only. `doc/datasheet.rst` says so with its
 reference.
