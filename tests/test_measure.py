@@ -303,6 +303,28 @@ def test_stab_worst_state_either_way(tmp_path, worse):
     assert values["mu_min_freq_ghz"] == pytest.approx(12.06, abs=1e-6)
 
 
+@pytest.mark.parametrize("worse", ["pdlow", "pdhigh"])
+def test_stab_each_state_keeps_its_own_frequency(tmp_path, worse):
+    # mu = 1 / |S12 S21| with matched ports: the worse state dips to 2 at
+    # 12.06 GHz, the other to 3 at 3.09 GHz, so a swapped state moves both
+    worse_at, other_at = STAB_GRID[24], STAB_GRID[6]
+    other = "pdhigh" if worse == "pdlow" else "pdlow"
+    for state, at, loop in ((worse, worse_at, 0.5), (other, other_at, 1 / 3)):
+        s21 = np.where(STAB_GRID == at, loop / 0.5, 0.5)
+        s_file(tmp_path / f"stab_{state}.dat", s12=0.5, s21=s21)
+    result = measure("stab", tmp_path)
+    values = figures(result)
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["mu_min", "mu_min_pdlow", "mu_min_pdhigh", "mu_min_freq_ghz",
+                     "mu_min_pdlow_freq_ghz", "mu_min_pdhigh_freq_ghz"]
+    assert values["mu_min"] == pytest.approx(2.0, abs=1e-6)
+    assert values["mu_min_freq_ghz"] == pytest.approx(worse_at / 1e9, abs=1e-6)
+    assert values[f"mu_min_{worse}"] == pytest.approx(2.0, abs=1e-6)
+    assert values[f"mu_min_{worse}_freq_ghz"] == pytest.approx(worse_at / 1e9, abs=1e-6)
+    assert values[f"mu_min_{other}"] == pytest.approx(3.0, abs=1e-6)
+    assert values[f"mu_min_{other}_freq_ghz"] == pytest.approx(other_at / 1e9, abs=1e-6)
+
+
 @pytest.mark.parametrize("damage, text", [
     ("garbled", "does not parse"),
     ("no_file", "stab_pdhigh.dat"),

@@ -22,6 +22,7 @@ proc mu {s11r s11i s12r s12i s21r s21i s22r s22i} {
 
 set names {s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im}
 set figures {}
+set frequencies {}
 set worst ""
 foreach state {pdlow pdhigh} {
     set table [datafile::read [file join $dir stab_$state.dat] frequency]
@@ -48,11 +49,13 @@ foreach state {pdlow pdhigh} {
         }
     }
     lappend figures mu_min_$state $smallest
+    lappend frequencies mu_min_${state}_freq_ghz [expr {$smallest_at / 1e9}]
     if {$worst eq "" || $smallest < $worst} {
         set worst $smallest
         set worst_at $smallest_at
     }
 }
 
-datafile::print [concat [list mu_min $worst] $figures [list mu_min_freq_ghz [expr {$worst_at / 1e9}]]]
+# The worse state's minimum and where it lies, then each state's
+datafile::print [concat [list mu_min $worst] $figures [list mu_min_freq_ghz [expr {$worst_at / 1e9}]] $frequencies]
 exit 0
