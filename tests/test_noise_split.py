@@ -398,3 +398,14 @@ def test_missing_or_garbled_netlist_fails(tmp_path, damage, text):
     elif damage == "unclosed_control":
         deck.write_text(deck.read_text().replace(".endc\n", ""))
     failed(measure("noise_split", tmp_path, "--spot", SPOT), text)
+
+
+def test_wired_deck_with_full_include_paths(tmp_path):
+    # the wired benches run noise_split.run.sp, which includes the cells by their full path
+    extracted_files(tmp_path, EXTRACTED)
+    deck = (tmp_path / "run.sp").read_text()
+    assert "cells.spice" in deck
+    (tmp_path / "run.sp").unlink()
+    (tmp_path / "noise_split.run.sp").write_text(deck.replace("cells.spice", str(tmp_path / "cells.spice")))
+    values = figures(measure("noise_split", tmp_path, "--spot", SPOT))
+    assert values["xdut_xcb_npn13g2_x32"] == pytest.approx(32 * 0.03, rel=1e-6)

@@ -117,11 +117,28 @@ if {abs($sum - $excess) > 1e-4 * $excess} {
 #
 # signoff leaves the deck that it ran as run.sp in the run folder, and the
 # cells as cells.spice beside it (SIGNOFF_NETLIST), which run.sp includes by
-# a relative path. The kit's model files are included by absolute paths and
-# hold none of the circuit's instances, so they are not read. Every card is
-# kept by its scope (a subcircuit's name, or "" for the top level) and name,
-# in lower case as ngspice names the noise vectors; a file's name keeps its case.
-set netlist [file join $dir run.sp]
+# a relative path. With the wiring put back (benches/wired.tcl) the deck is
+# noise_split.run.sp, which includes the wired cells by their full path. Only
+# files in the run folder or the project are read: the kit's model files hold
+# none of the circuit's instances. Every card is kept by its scope (a
+# subcircuit's name, or "" for the top level) and name, in lower case as
+# ngspice names the noise vectors; a file's name keeps its case.
+set netlist [file join $dir noise_split.run.sp]
+if {![file exists $netlist]} {
+    set netlist [file join $dir run.sp]
+}
+set readable [list [file normalize $dir] [file normalize [pwd]]]
+
+proc ours {path} {
+    global readable
+    set path [file normalize $path]
+    foreach folder $readable {
+        if {[string first "$folder/" $path] == 0} {
+            return 1
+        }
+    }
+    return 0
+}
 set cards [dict create]
 set subckts [dict create]
 set order 0
@@ -208,8 +225,9 @@ proc read_netlist {path top} {
                 if {$file eq ""} {
                     datafile::fail "$where: .include without a file"
                 }
-                if {[file pathtype $file] ne "absolute"} {
-                    read_netlist [file join [file dirname $path] $file] 0
+                set file [file join [file dirname $path] $file]
+                if {[ours $file]} {
+                    read_netlist $file 0
                 }
             }
             .* {
