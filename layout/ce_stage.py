@@ -41,17 +41,26 @@ def draw():
             span("Metal1", x - 0.925, 0.9, x + 0.925, 2.32)
             for d in (1.1, 1.51):
                 cuts(block, "Via1", x, side * d, 4, 1)
-            span("Metal1", x - 0.975, 4.35, x + 0.975, 5.5)
-            cuts(block, "Via1", x, side * 5.2, 4, 1)
+            span("Metal1", x - 0.975, 4.35, x + 0.975, 5.76)
+            for d in (5.2, 5.61):
+                cuts(block, "Via1", x, side * d, 4, 1)
+
+            # base stack of the unit, up to the row's Metal5 strap
+            # Its pads stand 1 um off the emitter straps, because at 0.25 um they doubled b's coupling to ei.
+            span("Metal2", x - 0.975, 5.0, x + 0.975, 6.59)
+            for metal in ("Metal3", "Metal4"):
+                span(metal, x - 0.76, 5.6, x + 0.76, 6.59)
+            for via in ("Via2", "Via3", "Via4"):
+                cuts(block, via, x, side * 6.095, 4, 2)
 
         # emitter and base straps
         span("Metal3", first - 0.925, 2.45, last + 0.925, 4.6)
         span("Metal4", first - 0.925, 2.45, last + 0.925, 4.6)
-        span("Metal2", first - 0.975, 4.85, last + 0.975, 5.5)
-        _ce_stack(block, 0, side * 5.175, "Metal5", 3, 1, 1.4, 0.65, bottom="Metal2")
+        span("Metal5", first - 0.975, 5.6, last + 0.975, 7.4)
 
-        # base arm from CS
-        span("Metal5", -24.5, 4.85, 0.7, 5.5)
+    # base feed from CS's plate to both rows' straps
+    block.box("Metal5", -24.5, -7.4, first - 0.9, 7.4)
+    block.label("b", "Metal5", -21.0, 0.0)
 
     # collector plate between the rows
     block.box("Metal2", first - 0.925, -1.7, last + 0.925, 1.7)
@@ -77,6 +86,7 @@ def draw():
     # plate of about a hundred cuts a level.
     block.place("rsil", -3.0, -18.72, w="6u", l="9.15u")
     plates(block, -4.15, -9.5, 4.15, -6.8, "Metal1", "Metal3")
+    block.label("ei", "Metal3", 0.0, -8.0)
     plates(block, -3.0, -21.4, 3.0, -18.79, "Metal1", "Metal2")
 
     # e to its pin and to RD
@@ -106,8 +116,9 @@ def draw():
     # over a MIM would short the plates.
     block.place("cmim", -28.4, 6.2, w="3u", l="3u")
     block.box("TopMetal1", -33.7, 6.44, -28.16, 8.96)
+    block.box("TopMetal1", -33.7, 6.44, -30.76, 10.43)
     for x in (-33.07, -32.23, -31.39):
-        cuts(block, "TopVia1", x, 7.7, 1, 2, 0.42, 0.42)
+        cuts(block, "TopVia1", x, 8.54, 1, 4, 0.42, 0.42)
 
     # RB along the top edge
     block.place("rppd", -0.9, 10.2, 90, w="0.5u", l="32u", b=0)
@@ -126,14 +137,16 @@ def draw():
     block.box("Metal1", -22.6, -15.0, -21.6, 9.6)
     for y in (-2.5, 2.5):
         block.box("Metal1", -22.6, y - 0.5, -20.05, y + 0.5)
-    block.box("Metal5", -24.8, 6.2, -21.6, 9.2)
+    block.box("Metal5", -24.8, 7.65, -21.6, 9.2)
     block.box("Metal5", -24.8, -12.0, -21.6, -9.0)
-    for y in (7.7, -10.5):
+    for y in (8.45, -10.5):
         _ce_stack(block, -22.1, y, "Metal5", 2, 2, 1.0, 1.0)
 
     # ports
+    # Magic's resistance extraction puts every npn13G2 terminal of a net at the net's
+    # one label, so out's pin sits on the collector plate and not at the edge.
     block.pin("in", "TopMetal1", left, -1.5, -31.3, 1.5)
-    block.pin("out", "Metal5", right - 1.0, -0.8, right, 0.8)
+    block.pin("out", "Metal2", 0.0, 0.6, 0.8, 0.9)
     block.pin("lp", "Metal2", right - 0.6, 1.5, right, 2.98)
     block.pin("e", "Metal2", -1.5, bottom, 1.5, bottom + 0.8)
     block.pin("vb", "Metal3", -1.12, 10.0, -0.12, top)

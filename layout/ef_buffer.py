@@ -27,17 +27,21 @@ def draw():
 
         # bases through a Metal1 apron below the bar
         block.box("Metal1", x - 0.975, yq - 2.3, x + 10.225, yq - 1.02)
-        cuts(block, "Via1", x + 4.625, yq - 1.895, 12, 2)
+        fill(block, "Via1", x - 0.975, yq - 2.3, x + 10.225, yq - 1.5)
 
     # collector plate, under RC's lower head
     block.box("Metal2", first, yq + 0.99, last, yq + 7.43)
+    block.label("cq3", "Metal2", 118.3, yq + 2.5)
 
     # emitter bar and its drop to RK
     block.box("Metal3", first, yq - 4.9, 134.06, yq + 0.77)
     block.box("Metal3", 130.6, 1.2, 134.06, yq)
 
-    # base strap from RS
-    block.box("Metal2", 96.9, yq - 2.3, devices[-1] + 10.225, yq - 1.5)
+    # base strap from RS, over the ring and clear of the vss strip
+    block.box("Metal2", 95.6, yq - 4.5, 101.8, yq - 1.5)
+    block.box("Metal2", 101.8, yq - 2.99, 103.81, yq - 1.5)
+    block.box("Metal2", 103.81, yq - 4.5, devices[-1] + 10.225, yq - 1.5)
+    block.label("b", "Metal2", first - 0.325, yq - 1.9)
 
     # RK along the bottom edge, out at its right head
     block.place("rsil", 130.56, 1.2, 90, w="5u", l="126.56u")
@@ -62,9 +66,8 @@ def draw():
 
     # RS into the base strap, its upper head on bi
     block.place("rsil", 97.0, 10.2, w="2u", l="2u")
-    block.box("Metal1", 97.02, yq - 2.3, 98.98, 10.13)
-    cuts(block, "Via1", 98.0, yq - 1.895, 4, 2)
-    plates(block, 95.5, 12.27, 99.6, 14.8, "Metal1", "Metal5")
+    plates(block, 95.6, yq - 4.5, 101.8, 10.13, "Metal1", "Metal2")
+    plates(block, 94.0, 12.27, 99.6, 18.0, "Metal1", "Metal5")
     block.box("Metal5", 93.0, 12.27, 99.6, 14.8)
 
     # RB from bi up to vb
@@ -83,7 +86,7 @@ def draw():
 
     # ports
     block.pin("in", "TopMetal1", 60.0, bottom, 63.0, bottom + 1.64)
-    block.pin("out", "Metal3", 134.06, 1.5, right, 6.0)
+    block.pin("out", "Metal3", 132.0, 1.5, right, 6.0)
     block.pin("vb", "Metal2", 99.9, top - 0.7, 100.6, top)
     block.pin("vdd", "Metal2", 115.9, top - 1.0, 120.9, top)
     block.pin("vss", "Metal2", left, bottom, left + 1.0, 0.9)
