@@ -37,7 +37,7 @@ CONTACT_PITCH = 0.34
 MARGIN = 1.10
 
 # The budget table's paths, every one of which must be listed
-REQUIRED = ["q1_emitter", "q1_base", "q1_collector", "q2_emitter", "q2_collector", "q2_base",
+REQUIRED = ["q1_emitter", "q1_base", "q1_collector", "q2_emitter", "q2_collector", "q2_base", "q2_tap",
             "q3_collector", "q3_emitter", "q3_sink", "q3_base", "rep1_emitter", "rep2_emitter",
             "core_emitter", "slave_emitter", "rail_feed", "vdd_main", "vss_main"]
 
