@@ -348,6 +348,7 @@ def draw():
     for x, y in qc_points["clamp"]:
         rise(x, y, lim_y + 1.2)
         cut(block, "Via3", x, lim_y + 1.2, pads=(False, False))
+    block.label("clamp", "Metal4", qc_points["clamp"][0][0], lim_y + 1.2)
     line(block, "Metal4", qc_points["clamp"][0][0] - 0.3, lim_y + 1.2, rl_clamp[0] + 2.5, lim_y + 1.2, 0.6)
     line(block, "Metal2", rl_clamp[0], rl_clamp[1], rl_clamp[0] + 2.5, rl_clamp[1], 0.4)
     stack(block, rl_clamp[0] + 2.5, rl_clamp[1], "Metal2", "Metal3")
@@ -411,7 +412,7 @@ def draw():
     tower(block, 15.0, re2_y + 0.02, re2_far[1], re2_y + 2.98)
     tower(block, 44.3, re3_y + 0.02, re3_far[1], re3_y + 1.98)
     vss_main = (re1_far[0] - 0.4, re1_far[0] + 11.6)
-    block.box("TopMetal1", vss_main[0], -34.0, vss_main[1], re1_y + 10.38)
+    block.box("TopMetal1", vss_main[0], -34.0, vss_main[1], 114.0)
     block.box("TopMetal1", 14.6, 44.5, vss_main[1], 56.3)
 
     # replicas at their stages' unit size, Q1's right under the core
@@ -428,6 +429,16 @@ def draw():
         cut(block, "Via3", x, buses[net][0], pads=(False, False))
     for net in ("vss", "vb1"):
         to_spine(net, buses[net][0], buses[net][1], "Metal4")
+    for net, x in (("rep1_b", 25.0), ("rep2_b", 71.3), ("rep3_b", 58.8)):
+        block.label(net, "Metal4", x, buses[net][0])
+    for net, x, y in (("rep1_e", 4.0, 65.0), ("rep2_e", 73.3, 53.5), ("rep3_e", 61.0, 47.5)):
+        block.label(net, "Metal2", x, y)
+
+    # Each bias output's pin sits where its replica's base resistor taps the net, because
+    # Magic's resistance extraction hangs the replica's collectors on the pin.
+    block.pin("vb1", "Metal4", 8.2, buses["vb1"][0] - 0.3, 9.2, buses["vb1"][0] + 0.3)
+    for net, x, y in (("vb2", 66.7, rs2[1][1]), ("vb3", 55.1, rb3[0][1])):
+        block.pin(net, "Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     # delta-VBE core and slave in one common-centroid array, QA in the middle column.
     # Dummy columns close both ends, and every device has half its units in the outer rows.
@@ -441,32 +452,57 @@ def draw():
     for net in ("vss", "sgate", "core_base", "pgate"):
         to_spine(net, buses[net][0], buses[net][1], "Metal4")
 
-    # R_ptat segments side by side at the core_emit end of the core
+    # Metal5 plates over the core's emitter and vss buses, with a Via4 at every pitch
+    emit_y = buses["core_emit"][0]
+    for net, low, high, right in (("core_emit", 119.45, 122.6, 111.0), ("slave_emit", 116.1, 118.9, 104.4),
+                                  ("vss", 114.4, 115.4, 139.2)):
+        y, x1, x2 = buses[net]
+        block.box("Metal5", x1, low, right, high)
+        cuts(block, "Via4", (x1 + x2) / 2, y, int((x2 - x1 - 0.3) / 0.41) + 1, 1)
+    block.box("Metal5", 79.84, 104.0, 91.04, 115.4)
+
+    # labels on the core's buses, the emitters' where their plates leave for the resistors
+    for net in ("sgate", "core_base", "pgate"):
+        block.label(net, "Metal4", 52.5, buses[net][0])
+    block.label("core_emit", "Metal5", 109.5, 121.0)
+    block.label("slave_emit", "Metal5", 98.3, 117.25)
+
+    # vss plate up to the TopMetal1 main, so that QA's emitters and the ends of R_ptat and RS meet on it
+    via_fill(block, "TopVia1", 79.84, 104.4, 91.04, 113.6)
+
+    # R_ptat segments side by side, heads joined on Metal1
     rpp1 = res(block, "rppd", 114, 97, 2, 3.525)
     rpp0 = res(block, "rppd", 117, 97, 2, 3.525)
     rph1 = res(block, "rhigh", 120, 97, 4, 3.23)
     rph0 = res(block, "rhigh", 125, 97, 4, 3.23)
-    for first, second in ((rpp1[0], rpp0[0]), (rpp0[1], rph1[1]), (rph1[0], rph0[0])):
-        line(block, "Metal2", first[0], first[1], second[0], first[1], 0.4)
-        line(block, "Metal2", second[0], first[1], second[0], second[1], 0.4)
-    emit_y = buses["core_emit"][0]
-    line(block, "Metal4", buses["core_emit"][2], emit_y, rpp1[1][0], emit_y, 0.6)
-    stack(block, rpp1[1][0], rpp1[1][1], "Metal2", "Metal3")
-    rise(rpp1[1][0], rpp1[1][1], emit_y)
-    cut(block, "Via3", rpp1[1][0], emit_y, pads=(False, False))
-    stack(block, rph0[1][0], rph0[1][1], "Metal2", "Metal4")
-    to_spine("vss", rph0[1][1], rph0[1][0], "Metal4")
+    block.box("Metal1", 114.02, 95.4, 118.98, 96.87)
+    block.box("Metal1", 117.02, 100.38, 123.98, 102.6)
+    block.box("Metal1", 120.02, 95.4, 128.98, 96.85)
 
-    # slave emitter resistor up the right edge
+    # core_emit down from its plate to R_ptat's first head
+    block.box("Metal1", 114.02, 100.655, 115.98, 104.2)
+    block.box("Metal2", 114.02, 100.625, 115.98, 104.2)
+    tower(block, 114.02, 101.16, 115.98, 104.2, "Metal1", "Metal4")
+    block.box("Metal4", 108.0, 101.16, 116.0, 104.2)
+    block.box("Metal4", 108.0, 101.1, 111.0, 122.6)
+    line(block, "Metal4", buses["core_emit"][2], emit_y, 111.0, emit_y, 0.6)
+    via_fill(block, "Via4", 108.0, 119.45, 111.0, 122.6)
+
+    # R_ptat's far head up to the vss plate
+    block.box("Metal1", 125.02, 100.38, 128.98, 104.2)
+    tower(block, 125.02, 101.0, 128.98, 104.2, "Metal1", "Metal5")
+    block.box("Metal5", 125.02, 101.0, 128.98, 115.4)
+
+    # slave emitter resistor up the right edge, fed on TopMetal1, its far head on Metal5 to the vss plate
     rs = res(block, "rsil", 136, 50, 0.5, 138)
-    slave_y = buses["slave_emit"][0]
-    line(block, "Metal4", buses["slave_emit"][2], slave_y, 137.5, slave_y, 0.6)
-    line(block, "Metal2", rs[0][0], rs[0][1], 137.5, rs[0][1], 0.4)
-    stack(block, 137.5, rs[0][1], "Metal2", "Metal3")
-    rise(137.5, rs[0][1], slave_y)
-    cut(block, "Via3", 137.5, slave_y, pads=(False, False))
-    stack(block, rs[1][0], rs[1][1], "Metal2", "Metal4")
-    to_spine("vss", rs[1][1], rs[1][0], "Metal4")
+    via_fill(block, "TopVia1", 92.6, 116.5, 104.0, 118.0)
+    block.box("TopMetal1", 92.2, 116.2, 139.5, 118.3)
+    block.box("TopMetal1", 137.5, 46.9, 139.5, 118.3)
+    for head_y, low, high, top in ((rs[0][1], 47.3, 50.3, "TopMetal1"), (rs[1][1], 186.6, 189.4, "Metal5")):
+        block.box("Metal1", 136.02, head_y - 0.13, 136.7, head_y + 0.13)
+        block.box("Metal1", 136.6, low, 139.1, high)
+        tower(block, 137.3, low, 139.1, high, "Metal1", top)
+    block.box("Metal5", 137.0, 114.4, 139.2, 189.4)
 
     # power-down switches, start-up and rail feed, beside the pgate mirrors
     misc = [(0.5, 2.5, 1, "vss", "pdb_weak", "vdd"), (2, 0.5, 1, "pdb_weak", "pd_buf", "vdd"),
@@ -549,13 +585,12 @@ def draw():
     tower(block, spine["vss"] - 1.0, bottom, spine["vss"] + 1.0, bottom + 2.2, "Metal3")
     block.pin("vss", "TopMetal1", vss_main[0], bottom, vss_main[1], bottom + 1)
 
-    # spines, RF-side ports on the left edge, pd at the bottom
-    for k, net in enumerate(("vb1", "vb2", "vb3", "lim")):
-        y = -9 - 2.0 * k
-        reach[net].append(y)
-        cut(block, "Via3", spine[net], y)
-        line(block, "Metal4", left_edge, y, spine[net], y, 0.6)
-        block.pin(net, "Metal4", left_edge, y - 0.5, left_edge + 1, y + 0.5)
+    # spines, lim's pin on the left edge, pd's at the bottom
+    lim_pin_y = -15.0
+    reach["lim"].append(lim_pin_y)
+    cut(block, "Via3", spine["lim"], lim_pin_y)
+    line(block, "Metal4", left_edge, lim_pin_y, spine["lim"], lim_pin_y, 0.6)
+    block.pin("lim", "Metal4", left_edge, lim_pin_y - 0.5, left_edge + 1, lim_pin_y + 0.5)
     reach["pd"].append(bottom)
     reach["vss"].append(bottom)
     block.pin("pd", "Metal3", spine["pd"] - 0.5, bottom, spine["pd"] + 0.5, bottom + 1)

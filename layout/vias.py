@@ -38,7 +38,8 @@ MARGIN = 1.10
 # The budget table's paths, every one of which must be listed
 REQUIRED = ["q1_emitter", "q1_base", "q1_collector", "q2_emitter", "q2_collector",
             "q3_collector", "q3_emitter", "q3_sink", "rep1_emitter", "rep2_emitter",
-            "rail_feed", "vdd_main", "vss_main"]
+            "rail_feed", "vdd_main", "vss_main", "core_emitter", "slave_emitter", "rppd_feed",
+            "ptat_feed", "rhigh_feed"]
 
 
 class CheckError(Exception):
