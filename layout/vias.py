@@ -48,8 +48,11 @@ REQUIRED = ["q1_emitter", "q1_base", "q1_collector", "q2_emitter", "q2_collector
 # benches; the ones beyond it (extracted = true) are left to the extraction.
 NPN = "npn13g2"
 
-# Segments that touch closer than this are joined (um)
+# A label stands where it is stated within TOUCH (um). Segments closer than
+# GAP are taken as joined, because a path list's boxes stop where its count
+# stops and a cut's box sits a little inside the metal it lands on.
 TOUCH = 0.005
+GAP = 0.3
 
 
 class CheckError(Exception):
@@ -312,6 +315,9 @@ LEVELS = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"
           "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 
+UNIT_LEVELS = ("Cont", "Metal1", "Via1", "Metal2", "Via2")
+
+
 def adjacent(first, second):
     """Do two segment copies touch on one layer, or on a cut and a metal it joins?
 
@@ -319,7 +325,7 @@ def adjacent(first, second):
     path list leaves out.
     """
     (layer_a, box_a), (layer_b, box_b) = first, second
-    if not box_a.enlarged(round(TOUCH * 1000), round(TOUCH * 1000)).overlaps(box_b):
+    if not box_a.enlarged(round(GAP * 1000), round(GAP * 1000)).overlaps(box_b):
         return False
     if layer_a == layer_b:
         return True
@@ -328,13 +334,30 @@ def adjacent(first, second):
     return (step == 1 and cuts == 1) or (step == 2 and cuts == 2)
 
 
+def walk(copies_list, starts, allowed):
+    """Positions reached from starts through adjacent copies that allowed() admits."""
+    reached = set(starts)
+    frontier = list(starts)
+    while frontier:
+        current = frontier.pop()
+        for position, item in enumerate(copies_list):
+            if position in reached or not allowed(position):
+                continue
+            if adjacent(copies_list[current][1:], item[1:]):
+                reached.add(position)
+                frontier.append(position)
+    return reached
+
+
 def check_sides(entry, geometry):
     """Failures where a segment is counted on the wrong side of the label.
 
-    Removing the segments under the label splits the path in two: the part that
-    still reaches the units is the wired benches', the rest the extraction's. A
-    segment on the units' side marked extracted is counted by neither, and one
-    beyond the label left unmarked is counted twice.
+    The extraction counts what runs on from the label toward the other
+    devices, and the wired benches the rest. A segment left unmarked that the
+    units reach only through the label is counted twice, and one marked
+    extracted that the units reach but the label does not, through marked
+    segments, is counted by neither. Segments past a series resistor are out
+    of the units' reach and belong to the extraction.
     """
     metal, x, y = entry["label"]
     name = entry["name"]
@@ -359,22 +382,22 @@ def check_sides(entry, geometry):
         for x1, y1, x2, y2 in copies(segment):
             copies_list.append((index, segment["layer"], geometry.box(x1, y1, x2, y2)))
     under = {position for position, (index, layer, box) in enumerate(copies_list)
-             if layer == metal and box.overlaps(label_box)}
+             if box.overlaps(label_box) and (layer == metal or adjacent((layer, box), (metal, label_box)))}
     if not under:
-        return [f"path {name}: the label at ({x}, {y}) lies in none of the path's {metal} segments"]
+        return [f"path {name}: the label at ({x}, {y}) lies in none of the path's segments on or "
+                f"next to {metal}"]
+
+    # The units' own terminals are on Metal1, so the walk starts from the
+    # segments of the lower levels over a unit, not from plates that pass over it.
     units = geometry.units()
-    reached = set()
-    frontier = [position for position, (index, layer, box) in enumerate(copies_list)
-                if position not in under and any(box.overlaps(unit) for unit in units)]
-    reached.update(frontier)
-    while frontier:
-        current = frontier.pop()
-        for position, item in enumerate(copies_list):
-            if position in reached or position in under:
-                continue
-            if adjacent(copies_list[current][1:], item[1:]):
-                reached.add(position)
-                frontier.append(position)
+    starts = [position for position, (index, layer, box) in enumerate(copies_list)
+              if position not in under and layer in UNIT_LEVELS and any(box.overlaps(unit) for unit in units)]
+    reached = walk(copies_list, starts, lambda position: position not in under)
+
+    # The extraction's part runs on from the label
+    extracted = {position for position, (index, layer, box) in enumerate(copies_list)
+                 if entry["segment"][index].get("extracted")}
+    beyond = walk(copies_list, sorted(under), lambda position: position in extracted)
 
     failures = []
     for position, (index, layer, box) in enumerate(copies_list):
@@ -383,9 +406,9 @@ def check_sides(entry, geometry):
         segment = entry["segment"][index]
         where = f"{layer} [{box.left * geometry.dbu:.2f}, {box.bottom * geometry.dbu:.2f}, " \
                 f"{box.right * geometry.dbu:.2f}, {box.top * geometry.dbu:.2f}]"
-        if position in reached and segment.get("extracted"):
-            failures.append(f"path {name}: {where} lies between the units and the label but is marked "
-                            f"extracted, so neither the extraction nor the wired benches count it")
+        if segment.get("extracted") and position in reached and position not in beyond:
+            failures.append(f"path {name}: {where} is marked extracted but does not run on from the "
+                            f"label, so neither the extraction nor the wired benches count it")
         elif position not in reached and not segment.get("extracted"):
             failures.append(f"path {name}: {where} lies beyond the label from the units, so the extraction "
                             f"counts it and the wired benches would count it again")

@@ -239,7 +239,13 @@ label = ["Metal2", 6.5, 0.5]
 
 [[path.segment]]
 layer = "Metal2"
-box = [0.0, 0.0, 6.0, 1.0]
+box = [0.0, 0.0, 3.0, 1.0]
+along = "x"
+share = 1.0
+
+[[path.segment]]
+layer = "Metal2"
+box = [3.0, 0.0, 6.0, 1.0]
 along = "x"
 share = 1.0
 
@@ -296,9 +302,9 @@ def test_label_splits_the_path(unit):
 @pytest.mark.parametrize("edit, message", [
     # the far part left unmarked: counted by the extraction and again by the wired benches
     (("extracted = true\n", ""), "counts it and the wired benches would count it again"),
-    # the units' part marked: counted by neither
-    (('box = [0.0, 0.0, 6.0, 1.0]\nalong = "x"\nshare = 1.0\n',
-      'box = [0.0, 0.0, 6.0, 1.0]\nalong = "x"\nshare = 1.0\nextracted = true\n'), "neither the extraction nor"),
+    # the units' end marked: counted by neither
+    (('box = [0.0, 0.0, 3.0, 1.0]\nalong = "x"\nshare = 1.0\n',
+      'box = [0.0, 0.0, 3.0, 1.0]\nalong = "x"\nshare = 1.0\nextracted = true\n'), "neither the extraction nor"),
     # the label stated where it is not drawn
     (('label = ["Metal2", 6.5, 0.5]', 'label = ["Metal2", 3.0, 0.5]'), "the label of n1 is on Metal2 at (6.500, 0.500)"),
 ])
