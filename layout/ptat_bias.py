@@ -471,10 +471,10 @@ def draw():
     via_fill(block, "TopVia1", 79.84, 104.4, 91.04, 113.6)
 
     # R_ptat segments side by side, heads joined on Metal1
-    rpp1 = res(block, "rppd", 114, 97, 2, 3.525)
-    rpp0 = res(block, "rppd", 117, 97, 2, 3.525)
-    rph1 = res(block, "rhigh", 120, 97, 4, 3.23)
-    rph0 = res(block, "rhigh", 125, 97, 4, 3.23)
+    rpp1 = res(block, "rppd", 114, 97, 2, 3.455)
+    rpp0 = res(block, "rppd", 117, 97, 2, 3.455)
+    rph1 = res(block, "rhigh", 120, 97, 4, 3.165)
+    rph0 = res(block, "rhigh", 125, 97, 4, 3.165)
     block.box("Metal1", 114.02, 95.4, 118.98, 96.87)
     block.box("Metal1", 117.02, 100.38, 123.98, 102.6)
     block.box("Metal1", 120.02, 95.4, 128.98, 96.85)

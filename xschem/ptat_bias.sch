@@ -294,14 +294,14 @@ C {lab_pin.sym} 1540 460 0 1 {name=l87 lab=vss}
 N 1540 400 1600 400 {lab=vss}
 C {lab_pin.sym} 1600 400 0 1 {name=l88 lab=vss}
 T {4 units} 1460 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1960 400 0 0 {name=RPP[1:0] w=2e-6 l=3.525e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1960 400 0 0 {name=RPP[1:0] w=2e-6 l=3.455e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1960 370 1960 340 {lab=core_emit,rppd_mid}
 C {lab_pin.sym} 1960 340 0 1 {name=l89 lab=core_emit,rppd_mid}
 N 1960 430 1960 460 {lab=rppd_mid,ptat_mid}
 C {lab_pin.sym} 1960 460 0 1 {name=l90 lab=rppd_mid,ptat_mid}
 T {rppd, 30% of R_ptat
 (3.32 kohm) in two segments: +170 ppm/K, 10% spread} 1900 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2400 400 0 0 {name=RPH[1:0] w=4e-6 l=3.23e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2400 400 0 0 {name=RPH[1:0] w=4e-6 l=3.165e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 2400 370 2400 340 {lab=ptat_mid,rhigh_mid}
 C {lab_pin.sym} 2400 340 0 1 {name=l91 lab=ptat_mid,rhigh_mid}
 N 2400 430 2400 460 {lab=rhigh_mid,vss}
