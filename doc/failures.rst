@@ -394,3 +394,95 @@ slow_cold, against 25 dB or more at the other levels, because Q1's base feed
 (2 kohm into the 3 pF bypass) settles with a time constant near 6 ns after
 the rectified base current changes. The model bench now waits 30 ns after
 the step, and the margin there is 36 dB.
+
+The resistance view
+-------------------
+
+These entries come from Magic's resistance extraction ("rc") of the four
+blocks, with the wiring to the npn13G2 terminals put back by the wired
+benches. Figures are from single ``signoff sim`` runs named in each entry.
+
+Unlabelled nets
+~~~~~~~~~~~~~~~
+
+Q1's bases carried no label, so Magic hung all 32 of them on the first
+terminal node it met, RB's head, and logged an orphaned node. RB's own feed
+(34.6 ohm) then sat between the bases and CB, and nf at slow_hot read 6.19 dB.
+Q2's bases sat behind RB2's 51 ohm feed in the same way, and ef_buffer's
+base, collector and the bias cell's nets did too. Every net that an npn13G2
+terminal touches now carries one text label where its array meets it, and
+``make orphans`` fails on any orphaned node in the four extraction logs.
+Without a label on ef_buffer's collector net Magic also gave up on the net
+("Error in extracting node") and wrote it with no resistance at all.
+
+A port's pin is its label
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second text on a port net is ignored, so the terminals sit at the pin.
+ce_stage's collectors sat at the out pin on the right edge, 6.2 ohm from R2's
+head. In the bias cell QR1's collectors sat at the left-edge vb1 pin, so
+MB1's 125 uA ran along the vb1 spine past RB1's tap and Q1's base lost
+2.9 mV, about half of the 1/gm shift from 49.7 to 56.6 ohm at tt. The pins of
+out, vb1, vb2, vb3, e and lim now sit where their arrays meet the net (the
+blocks are joined in the SPICE top level, not in layout).
+
+R_ptat's wiring
+~~~~~~~~~~~~~~~
+
+The other half of that shift was real wiring, about 200 ohm in series with
+R_ptat's 3.3 kohm: 71 ohm from the core's emitters to the first head through a
+narrow Metal4 bus and single cuts, 3 to 23 ohm between segments and 64 ohm from
+the last head to the vss spine. RS had 183 ohm the same way. Metal5 plates with
+cuts at every pitch, a cut tower to the first head, heads joined on Metal1 and
+a Metal5 vss plate that rises to the TopMetal1 main took it out. 1/gm at tt
+now reads 48.956 ohm on the resistance view and 48.773 ohm on the
+capacitance-only record (``doc/records_c.txt``). The first tower left 0.075 um
+of Metal2 to the head's own Via1 pad (M2.b), so the tower now starts on the head.
+
+Q2's base path
+~~~~~~~~~~~~~~
+
+With its label, Q2's base read 13.4 ohm from one strap to CS through
+three-cut stacks and a 0.65 um Metal5 arm, about 6.5 ohm for both rows, in no
+budget. Each unit now has its own 4 x 2 stack from Via1 to Via4 up to a 1.8 um
+Metal5 strap a row, fed from a block on CS's plate (0.321 + 0.369 ohm against
+0.5 + 0.5). The first stack put its pads 0.25 um from the emitter straps and
+doubled the base-to-emitter coupling to 21.5 fF. With the pads 1.0 um off it
+is back at 11.0 fF. Q3's base path was over its budget at RS's lower head and
+on a 0.8 um strap, and is now 0.397 + 0.630 ohm against 1 + 1.
+
+A replica segment left out
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Listing RE's Metal3 plate in Q2's emitter path (0.028 ohm) moved the replica
+balance to 0.405 ohm against its 0.4 ohm limit. The plate lies under the ei
+label, where neither side of the split counts much, and the replica was
+balanced against the list without it, so it stays out. The balance reads
+0.377 ohm.
+
+Gaps in the path lists
+~~~~~~~~~~~~~~~~~~~~~~
+
+The check that splits each path at its label found Q1's collector risers
+listed from 0.5 um past the TopVia1 rows, so they joined nothing. They now
+start at the rows. Boxes closer than 0.3 um are taken as joined, because a
+list's cut boxes sit a little inside the metal they land on.
+
+Noise figure at slow_hot on the whole view
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every block labelled and drawn as above, nf at slow_hot read 4.014 dB
+(S11 -14.8 dB), against 3.926 dB on the capacitance-only extraction with the
+counted paths. The noise split at 5.15 GHz put F - 1 at 1.504 against 1.447.
+About 0.027 of it is the counted terminal wiring, as before, 0.009 is Q1's
+collector noise because Q1 ran 0.9% below its current on this view (0.6101
+against 0.6156 mA), and the rest is wiring that the resistance extraction
+adds, the heads of ef_buffer's stopper (2.8 ohm each) the largest.
+
+1. L1 4.49 nH to centre the tank at slow_hot: 4.003 dB (5.15 GHz read 3.987
+   and 5.85 GHz 4.014 dB before), S11 at slow_cold -11.64 dB.
+2. L1 4.50 nH: 4.007 dB.
+3. L1 back at 4.52 nH and R_ptat's four segments 2% shorter (rppd 3.455 um,
+   rhigh 3.165 um), which raises every current that follows I_ptat by 2%:
+   nf 3.971 dB and S11 -15.15 dB at slow_hot, S11 -11.84 dB at slow_cold, 1/gm
+   48.96 ohm at tt. This is the design now.
