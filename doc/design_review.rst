@@ -14,7 +14,12 @@ whole ``signoff run signoff/huallo.toml``, or ``make records``, which writes
 the third those of the revised circuit. A fourth review read the drawn core's
 layout, extracted netlists and decks, counted cuts and metal at each current
 path and reran the extracted rf bench with the counted resistance inserted;
-its table gives results on the repaired core, extracted.
+its table gives results on the repaired core, extracted. A fifth review
+traced Magic's resistance extraction into its logs, measured what a datasheet
+review asks for with decks of its own, and read the schematics, model,
+datasheet and faults. Its table gives results on the resistance view: Magic's
+"rc" extraction of the four blocks with the wiring to the npn13G2 terminals
+put back.
 
 First review
 ------------
@@ -455,3 +460,123 @@ fast_cold.
        3.07, IM3 54 to 76 dB above the bins). The 100 MHz run agrees within
        0.3 to 0.9 dB and reads 0.46 dB high at slow_hot, the worst corner.
        Le2 at a tenth reads -14.7 dBm at fast_cold and fails the row.
+
+Review of the whole view
+------------------------
+
+Rows closed here give their run. Rows left to later work say so, and each of
+them stands on ``signoff/pending`` under its own key until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - E1
+     - Magic's "rc" extraction hung the npn13G2 terminals of every unlabelled
+       net on an arbitrary node: Q1's bases behind RB's 34.6 ohm feed, Q2's
+       behind RB2's 51 ohm (nf 6.19 dB at slow_hot).
+     - High
+     - A text label on every net that an npn13G2 terminal touches, where its
+       array meets it, and pins moved to where their arrays meet port nets.
+       Every row of the main configuration is judged on "rc" with the
+       terminal wiring put back by the wired benches, each path split at its
+       label.
+     - ``make orphans``: no orphaned node in the four logs (tests with a
+       planted orphan and a missing log). ``make vias`` fails on a segment
+       counted on both sides of a label or on neither (planted cases in
+       ``tests/test_vias.py``).
+   * - E2
+     - The bias cell's wiring moved 1/gm at tt from 49.7 to 56.6 ohm.
+     - High
+     - vb1 to vb3 pins at their resistors' taps, R_ptat's and RS's feeds
+       drawn as plates and towers, new paths for the core's and slave's
+       emitters and R_ptat's feeds.
+     - 1/gm at tt 48.956 ohm on the resistance view (``signoff sim`` rin)
+       against 48.773 ohm on the capacitance-only record
+       (``doc/records_c.txt``).
+   * - E3
+     - Q2's base path, 13.4 ohm a strap, was in no budget.
+     - High
+     - Per-unit stacks into Metal5 straps a row, q2_base, q2_tap and q3_base
+       in the budget, and ``make vias`` fails on a net of a block's schematic
+       that no path lists and ``[quiet]`` does not name.
+     - ``make vias``: q2_base 0.321 + 0.369 ohm (0.5 + 0.5), q2_tap 0.183 +
+       0.173 ohm, q3_base 0.397 + 0.630 ohm (1 + 1).
+   * - E4
+     - The match rests on the coil model's DC resistance.
+     - High
+     - Left to the work on the coils and power-down.
+     - Open (``signoff/pending``: coil_dc).
+   * - E5
+     - QL's base floats in power-down.
+     - High
+     - Left to the work on the coils and power-down.
+     - Open (``signoff/pending``: powerdown_hold).
+   * - E6
+     - The limiter sets P1dB, and the model can't show it.
+     - Medium
+     - Left to the work on compression and the model.
+     - Open (``signoff/pending``: p1db).
+   * - E7
+     - The IIP3 fault is caught by less than the spacing's own error.
+     - Medium
+     - Left to the work on compression and the model.
+     - Open (``signoff/pending``: fault_short_bench).
+   * - E8
+     - The datasheet said that 32 units give the best noise figure.
+     - Medium
+     - The datasheet and README give the reason for 32 with the input
+       stage's figures at 32, 40 and 60 units. The missing datasheet items
+       are left to the datasheet's work.
+     - Open for the rest (``signoff/pending``: datasheet_integrator).
+   * - E9
+     - The mu row read the passive state.
+     - Low
+     - The stab bench prints each state's minimum and its frequency
+       (mu_min_pdlow, mu_min_pdhigh), and the row stays the smaller.
+     - The CI run below.
+   * - E10
+     - The README opens with layout, not results.
+     - Low
+     - Left to the work on the coils and power-down.
+     - Open (``signoff/pending``: readme).
+   * - E11
+     - The noise split lost its grouping on the extracted core.
+     - Low
+     - Devices of one instance with the same cell, nets and parameters are
+       one array, largest shares first, at most 30 figures with the rest
+       summed.
+     - noise_split_5p15 at slow_hot on the resistance view: Q1 as
+       ``xdut_xcb_npn13g2_x32`` (0.970 of F - 1 = 1.504).
+   * - E12
+     - Aims that the records showed out of reach.
+     - High
+     - The aims of this work are those of the review: nf at most 3.98 dB at
+       slow_hot, S11 no worse than -15.1 and -11.8 dB at slow_hot and
+       slow_cold.
+     - ``doc/failures.rst``, "Noise figure at slow_hot on the whole view".
+   * - E13
+     - Q2's current follows the coils' DC resistance more than Q1's.
+     - High
+     - Left to the work on the coils and power-down.
+     - Open (``signoff/pending``: coil_dc).
+   * - E14
+     - The power-down row could not fail.
+     - High
+     - Left to the work on the coils and power-down.
+     - Open (``signoff/pending``: powerdown_hold).
+   * - E15
+     - CI time with "rc" netlists.
+     - High
+     - tran and the model bench timed on "rc" against "c" before the switch.
+     - The CI run below.
+   * - E16
+     - A 2 kV rating needs a clamp from vdd to vss.
+     - High
+     - Left to the ESD work.
+     - Open (``signoff/pending``: rfin_esd).
