@@ -25,14 +25,7 @@ if {!($rs > 0)} {
 # r3_cmc parts hold spaces, and ngspice prints some parts twice.
 set tag [string map {. p} [format %g [expr {$spot / 1e9}]]]
 set path [file join $dir noise_split_$tag.txt]
-if {![file isfile $path]} {
-    datafile::fail "missing file $path"
-}
-if {[catch {open $path r} handle]} {
-    datafile::fail "cannot open $path: $handle"
-}
-set lines [split [read $handle] \n]
-close $handle
+set lines [split [datafile::read_text $path] \n]
 
 set number 0
 set vectors [dict create]
@@ -144,14 +137,7 @@ set subckts [dict create]
 set order 0
 
 proc netlist_lines {path top} {
-    if {![file isfile $path]} {
-        datafile::fail "missing file $path (the netlist that the noise run simulated)"
-    }
-    if {[catch {open $path r} handle]} {
-        datafile::fail "cannot open $path: $handle"
-    }
-    set raw [split [read $handle] \n]
-    close $handle
+    set raw [split [datafile::read_text $path] \n]
     # ngspice takes a deck's first line for its title
     if {$top} {
         set raw [lrange $raw 1 end]
