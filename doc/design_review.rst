@@ -580,3 +580,13 @@ them stands on ``signoff/pending`` under its own key until it is built.
      - High
      - Left to the ESD work.
      - Open (``signoff/pending``: rfin_esd).
+
+The CI run of the table is the clean-clone run of commit b143d39 (``.ci/run``,
+CI time CI_TIME s on 8 cores). Its stab bench reads mu 1.62 / 1.55 / 1.62 /
+1.42 with pd released and 1.12 / 1.09 / 1.12 / 1.15 with pd asserted at tt /
+slow_hot / slow_cold / fast_cold, the asserted minimum at 30 GHz. Before the
+switch, one tran run at tt took 1466 s on the capacitance-only extraction and
+2196 s on "rc" (1408 s with only ptat_bias on "c", so the bias cell's
+resistor mesh, 1,323 resistors on vdd alone, is the cost). One model run at
+tt took 749 s and 1274 s. These were timed with other simulations running on
+the machine, so they compare with each other and not with CI.

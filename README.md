@@ -61,8 +61,17 @@ one short script a block (`layout/cb_stage.py`, `ce_stage.py`, `ef_buffer.py`
 and `ptat_bias.py`), which share the layer map and a few via and ring helpers
 in `layout/common.py`. `make gds` writes `build/gds/CELL.gds`, and `make
 layout-png` draws the four blocks side by side into `doc/layout.png`. Every
-npn13G2 unit is its own PCell, and every port is a labelled pin on metal at
-the block's edge. The coils stay in the top level.
+npn13G2 unit is its own PCell, and every port is a labelled pin on metal.
+The coils stay in the top level.
+
+Every net that an npn13G2 terminal touches carries one text label where its
+array meets it, because Magic's resistance extraction puts all npn13G2
+terminals of a net on its label and, on a net with no label, on an arbitrary
+node. A second text on a port net is ignored, so a port's pin stands where
+its array meets the net: e where Q1's fingers leave the DC block's plate, lim
+on QL's base feed, out on Q2's collector plate, and vb1 to vb3 at their
+replicas' base resistor taps. The blocks are joined in the SPICE top level,
+not in layout, so a pin need not sit at the edge.
 
 ![Drawn core: cb_stage, ce_stage, ef_buffer and ptat_bias](doc/layout.png)
 
@@ -88,16 +97,18 @@ to the collector exit.
 
 In ce_stage, Q2 is two mirrored rows of seven units whose collectors share a
 Metal2 plate between the rows. R2 stands at the end of that plate, so Q2's
-collector current never leaves wide metal, and out and lp are pins on the
-right edge. The base straps are fed at the centre line from the tap capacitors
-on the left edge. The emitter bars run down onto a Metal1 to Metal3 plate over
+collector current never leaves wide metal. The out pin sits on that plate
+at its centre stack, and lp on the right edge. Each unit's base rises through
+its own 4 x 2 stack from Via1 to Via4 to a Metal5 strap a row, and both
+straps are fed from a Metal5 block on CS's plate at the left edge. The emitter bars run down onto a Metal1 to Metal3 plate over
 RE's upper head. RE (rsil, 6 um wide) lies below the array, and its lower head
 carries the e pin.
 
 In ef_buffer, Q3's two Nx=6 devices stand side by side in one substrate ring,
 with CQ and CC on the left, RC standing above Q3 and the sink RK along the
 bottom edge. The emitters rise to a Metal3 bar that drops to RK's head and to
-the out pin on the right edge.
+the out pin on the right edge. The base strap is 3 um wide, fed from about 90
+Via1 cuts under the stopper's lower head.
 
 In ptat_bias the delta-VBE core and the slave are one 4 x 19 array: QB and QS
 in a mirrored checkerboard, QA in the middle column and a dummy column at
@@ -106,14 +117,19 @@ between the groups) lies directly under the core at the same unit size, and
 each replica sits over its emitter resistor. The replicas' emitters come down
 on Metal2 straps to a plate over the resistor's near head, and the far heads
 rise through via towers to a TopMetal1 vss main. The two R_ptat sections are
-two equal segments each, side by side next to the core. In the pgate row,
+two equal segments each, side by side next to the core, their heads joined
+on Metal1. The core's and the slave's emitters gather on Metal5 plates with
+a Via4 at every pitch, core_emit drops through a cut tower to R_ptat's first
+head, and R_ptat's far head and QA's emitters meet on a Metal5 vss plate that
+rises through 143 TopVia1 to the TopMetal1 vss main. RS is fed by a TopMetal1
+strap down the right edge. In the pgate row,
 four MB1 units flank MP1 and MP2 on each side. In the two sgate rows, MB2 and
 MB3 units alternate two to one, symmetric about MD. Each row has its own
 NWell and ntap row, and a TopMetal1 vdd main feeds the rail feed MF and the
 sgate rows. MF feeds a plate over RF's head, and rail leaves on TopMetal1 at
 the right edge. The limiter reference (16 units of Nx=10) and the rail clamp
 are at the bottom. Other nets shared between groups run on Metal3 spines in a
-channel at the left edge, where the bias outputs leave. The 12 dummies have
+channel at the left edge. The 12 dummies have
 every terminal on vss, so LVS leaves them out.
 
 | Block | Size (um) | Area (um2) | Wiring (fF) | DRC | LVS |
@@ -124,7 +140,8 @@ every terminal on vss, so LVS leaves them out.
 | ptat_bias | 169.4 x 225.0 | 38115 | 2100.5 | 0 errors | match |
 
 Area and wiring are signoff's CELL.area_um2 and CELL.wiring_fF, and DRC and
-LVS its checks, from the clean-clone CI run of b5281ee. The wiring of the
+LVS its checks, from the clean-clone CI run of b5281ee, before the labels and
+the redrawn base and bias paths; `doc/layout.png` is of that commit too. The wiring of the
 RF nets against the wire loads that the schematics estimated is below, from
 `make wiring` at the same commit (the extracted capacitors of each net, to vss
 and in all, which also counts coupling to other nets).
@@ -172,18 +189,32 @@ share of the path's current and the number of copies. `make vias` runs
 `layout/vias.py`, which reads the GDS, counts the cuts a level inside each cut
 box, and sums the squares of each metal box from cross-sections of the drawn
 metal. A path's resistance is the sum over its segments of R times the
-square of the share, which gives R / n for n equal branches. The check fails
-on a path over its budget, a cut or a metal line over the kit's current limit,
-a box with no metal across it or no cut in it, a path of the budget table that
-is not listed, and a replica whose resistance over its unit ratio is not within
-0.3 ohm (Q1) or 0.4 ohm (Q2) of its stage's path. The kit's figures are those
-of the SG13G2 Process Specification, sections 2.14 and 2.15, and of the kit's
-Magic extraction rules (typical): 17 ohm a contact, 9 ohm a Via1 to Via4 cut,
-2.2 ohm a TopVia1, 110 and 88 milliohm a square on Metal1 and Metal2 to
-Metal5, 18 on TopMetal1. A resistor head is one contact bar in the kit's
-PCells. It is counted as one contact each 0.34 um of its length for the
-current, an estimate and not a rating of the kit, and its resistance is left
-to the resistor's model, which holds it.
+square of the share, which gives R / n for n equal branches. The kit's
+figures are those of the SG13G2 Process Specification, sections 2.14 and
+2.15, and of the kit's Magic extraction rules (typical): 17 ohm a contact,
+9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1, 110 and 88 milliohm a square on
+Metal1 and Metal2 to Metal5, 18 on TopMetal1. A resistor head is one contact
+bar in the kit's PCells. It is counted as one contact each 0.34 um of its
+length for the current, an estimate and not a rating of the kit.
+
+Magic's resistance extraction counts every wire but those to npn13G2
+terminals, which all sit on the net's label. So a path that reaches npn13G2
+terminals names its label (`label = [metal, x, y]`), and the segments past
+the label, toward a resistor, capacitor or pin, are marked `extracted`. The
+rest of the path is left to the wired benches. The check fails on:
+
+- a path over its budget, or a cut or metal line over the kit's current limit
+- a box with no metal across it or no cut in it
+- a path of the budget table that is not listed
+- a replica whose resistance over its unit ratio is not within 0.3 ohm (Q1)
+  or 0.4 ohm (Q2) of its stage's path
+- a label that is missing from the GDS, stated elsewhere, or not the net's
+  only text
+- an unmarked segment that the units reach only through the label (the
+  extraction and the wired benches would both count it), or a marked one
+  that the units reach but the label does not (neither would)
+- a net of a block's schematic that no path lists and the file's `[quiet]`
+  table does not name with its reason
 
 The currents are the largest of any corner or crossing plus 10%, which
 `make currents` takes from operating points of the schematic (`benches/currents.sp`
@@ -191,109 +222,106 @@ at the four corners and five crossings) into `build/currents.txt`. Nothing
 there is copied by hand. The bias cell's mains carry the supply current less
 Q2's and Q3's collector currents, which reach vdd through L2 and the buffer.
 
-The paths from `make vias` at commit b5281ee, with RF's heads added to the
-rail feed's list since (typical resistance at 27 C; the current is the run's
-largest plus 10%, with its corner; the worst load is the most loaded cut,
-contact or line of the path against the kit's limit):
+The paths from `make vias` at commit 00000000 (typical resistance at 27 C;
+the current is the run's largest plus 10%, with its corner; the worst load is
+the most loaded cut, contact or line of the path against the kit's limit; the
+last column is the part that the wired benches add):
 
-| Path | Block | Current (mA) | Cuts (ohm) | Metal (ohm) | Budget, cuts + metal (ohm) | Worst load |
-|---|---|---|---|---|---|---|
-| Q1 emitter: DC block's plate to the units | cb_stage | 0.958 (fast_hot) | 0.111 | 0.061 | 0.3 + 0.2 | 1% |
-| Q1 base: plates to CB | cb_stage | 0.003 (slow_hbt_hot) | 0.070 | 0.130 | 0.6 + 0.4 | 0% |
-| Q1 collector: units to the c pin | cb_stage | 0.957 (fast_hot) | 0.419 | 0.447 | 0.5 + 0.5 | 12% |
-| Q2 emitter: bars to RE and the e pin | ce_stage | 4.865 (fast_hot) | 0.355 | 0.274 | 0.5 + 0.5 | 94% (RE's heads) |
-| Q2 collector: plate to R2 and out | ce_stage | 4.860 (fast_hot) | 0.172 | 0.398 | 1 + 1 | 94% (R2's head) |
-| Q3 collector: vdd through RC | ef_buffer | 4.170 (fast_cold) | 0.467 | 0.286 | 1 + 1 | 97% (RC's heads) |
-| Q3 emitter: units to out | ef_buffer | 4.172 (fast_cold) | 0.049 | 0.330 | 1 + 1 | 60% |
-| Q3 sink: out to RK | ef_buffer | 3.687 (fast_cold) | 0.214 | 0.037 | 1 + 1 | 86% (RK's head) |
-| Q1's replica emitters to vss | ptat_bias | 0.238 (fast_hot) | 0.352 | 0.332 | 2.0 + 1.2 | 3% |
-| Q2's replica emitters to vss | ptat_bias | 0.700 (fast_hot) | 1.033 | 0.731 | 7 + 7 | 28% |
-| Rail feed | ptat_bias | 1.064 (fast_cold) | 0.404 | 0.081 | 0.5 + 0.5 | 31% (RF's heads) |
-| vdd main | ptat_bias | 2.407 (fast_hot) | 0.111 | 0.126 | 0.5 + 0.5 | 69% |
-| vss main | ptat_bias | 2.407 (fast_hot) | 0.272 | 0.131 | 0.5 + 0.5 | 12% |
+| Path | Block | Current (mA) | Cuts (ohm) | Metal (ohm) | Budget, cuts + metal (ohm) | Worst load | Wired (ohm) |
+|---|---|---|---|---|---|---|---|
+| Q1 emitter: DC block's plate to the units | cb_stage | 0.977 (fast_hot) | 0.111 | 0.063 | 0.3 + 0.2 | 1% | 0.174 |
+| Q1 base: plates to CB | cb_stage | 0.003 (slow_hbt_hot) | 0.070 | 0.130 | 0.6 + 0.4 | 0% | 0.200 |
+| Q1 collector: units to the c pin | cb_stage | 0.976 (fast_hot) | 0.419 | 0.459 | 0.5 + 0.5 | 12% | 0.878 |
+| Q2 emitter: bars to RE and the e pin | ce_stage | 4.873 (fast_hot) | 0.355 | 0.274 | 0.5 + 0.5 | 94% (RE's heads) | 0.171 |
+| Q2 collector: plate to R2 | ce_stage | 4.868 (fast_hot) | 0.172 | 0.398 | 1 + 1 | 94% (R2's head) | 0.123 |
+| Q2 base: CS's plate to the straps | ce_stage | 0.015 (slow_hbt_hot) | 0.321 | 0.370 | 0.5 + 0.5 | 0% | 0.660 |
+| Q2 tap: CP's plate to the base label | ce_stage | 0.015 (slow_hbt_hot) | 0.183 | 0.173 | 0.5 + 0.5 | 0% | 0 |
+| Q3 collector: vdd through RC | ef_buffer | 4.186 (fast_cold) | 0.467 | 0.286 | 1 + 1 | 98% (RC's heads) | 0.256 |
+| Q3 emitter: units to out | ef_buffer | 4.188 (fast_cold) | 0.049 | 0.330 | 1 + 1 | 61% | 0.379 |
+| Q3 sink: out to RK | ef_buffer | 3.702 (fast_cold) | 0.214 | 0.037 | 1 + 1 | 86% (RK's head) | 0 |
+| Q3 base: coupling capacitor through the stopper | ef_buffer | 0.011 (slow_hbt_hot) | 0.397 | 0.630 | 1 + 1 | 1% | 0.371 |
+| Q1's replica emitters to vss | ptat_bias | 0.243 (fast_hot) | 0.352 | 0.332 | 2.0 + 1.2 | 3% | 0.188 |
+| Q2's replica emitters to vss | ptat_bias | 0.701 (fast_hot) | 1.033 | 0.731 | 7 + 7 | 28% | 0.510 |
+| Core emitters to R_ptat | ptat_bias | 0.031 (fast_hot) | 2.258 | 1.918 | 3.0 + 2.5 | 2% | 2.266 |
+| Slave emitters to RS | ptat_bias | 0.035 (fast_hot) | 2.835 | 2.260 | 3.5 + 3.0 | 14% | 2.004 |
+| R_ptat's feeds (three) | ptat_bias | 0.031 (fast_hot) | 0 | 0.198 to 0.379 | 0.5 + 0.5 | 2% | 0 |
+| Rail feed | ptat_bias | 1.065 (fast_cold) | 0.404 | 0.081 | 0.5 + 0.5 | 31% (RF's heads) | 0 |
+| vdd main | ptat_bias | 2.422 (fast_hot) | 0.111 | 0.126 | 0.5 + 0.5 | 70% | 0 |
+| vss main | ptat_bias | 2.422 (fast_hot) | 0.272 | 0.131 | 0.5 + 0.5 | 12% | 0 |
 
-Q1's replica reads 0.171 ohm over its ratio of 4 against 0.172 ohm of Q1's
+Q1's replica reads 0.171 ohm over its ratio of 4 against 0.173 ohm of Q1's
 emitter path, and Q2's 0.252 ohm over its ratio of 7 against 0.629 ohm,
 within 0.3 and 0.4 ohm. The replicas are trimmed by the Via1 columns at their
 resistors' near heads (`RE1_HEAD_COLUMNS` and `RE2_HEAD_COLUMNS` in
-`layout/ptat_bias.py`). The drawn heads of RE, R2, RC and RK run closest to
-their limit, at 0.26 to 0.29 mA a contact by the pitch estimate.
+`layout/ptat_bias.py`). Note that most of a replica's path lies past its
+label and is extracted, while most of its stage's is wired, and only the
+wired part follows the corner (below), so the balance holds at typical only.
 
-The wired benches `rf_wired` and `rin_wired` (`benches/wired.tcl`) take
-signoff's extracted netlist and put each path back as one resistor between
-its net and the device terminals behind it (Q1's emitters, for example). They
-scale the typical figures to the corner: cuts by 2.22 and metal by 1.17 at the
-kit's high-resistance corner (wcs), 0.56 and 0.83 at the low one (bcs), and
-both by 0.345% a kelvin from 27 C, which is metal's 20% at 85 C. They then
-run the rf and rin decks, and rows of our own hold them to the
-specification's limits.
+The wired benches (`benches/wired.tcl`, with its procedures in
+`benches/wiring.tcl`) take signoff's extracted netlist and put each path's
+wired part back as one resistor between its net and the npn13G2 terminals
+behind it (Q1's emitters, for example). They scale the typical figures to the
+corner: cuts by 2.22 and metal by 1.17 at the kit's high-resistance corner
+(wcs), 0.56 and 0.83 at the low one (bcs), and both by 0.345% a kelvin from
+27 C, which is metal's 20% at 85 C. Every bench of the main configuration and
+of the block configurations runs this way, so every row is judged on the
+resistance extraction with the terminal wiring put back. Magic's extraction
+itself gives one typical netlist, with no corner and no temperature.
 
 ## Results
 
-The schematic columns are from `signoff run signoff/huallo.toml` at commit
-7d74a8c, with estimated wire loads and the coils of that time (L1 5.3 nH). The
-extracted columns are from the clean-clone CI run of commit b5281ee, in which
-signoff extracted all four blocks from their layout (capacitance only) and
-judged every row on the extraction. The wired columns are the rf_wired and
-rin_wired benches of the same run: the extracted netlist with the counted
-resistance of every path put back at the corner's temperature and resistance
-corner. The rin rows are the range of 30 mismatch samples at tt.
+Every row is judged on Magic's resistance extraction ("rc") of the four
+drawn blocks, with the wiring to the npn13G2 terminals put back by the wired
+benches at the corner's temperature and resistance corner (see "Current
+paths"). The table is from the clean-clone CI run of commit b143d39
+(`.ci/run`, CI time CI_TIME s on 8 cores), every configuration SIGNOFF_VERDICT.
+The rin rows are the range of 30 mismatch samples at tt.
 
-| Row | Limit | Schematic tt | slow_hot | slow_cold | fast_cold | Extracted tt | slow_hot | slow_cold | fast_cold | Wired tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Noise figure, worst in band (dB) | at most 4.0 | 3.13 | 3.71 | 3.28 | 2.61 | 3.36 | 3.89 | 3.48 | 2.87 | 3.37 | 3.93 | 3.49 | 2.87 |
-| S11, worst in band (dB) | at most -9 | -17.8 | -17.0 | -13.5 | -22.7 | -16.4 | -15.1 | -11.8 | -19.0 | -16.5 | -15.3 | -11.9 | -19.0 |
-| Gain into the mixer, lowest in band (dB) | at least 12 | 19.9 | 18.4 | 18.4 | 18.7 | 18.0 | 17.6 | 17.5 | 16.7 | 17.9 | 17.3 | 17.3 | 16.7 |
-| Input 1/gm, 30 samples (ohm) | 42.5 to 57.5 | 46.4 to 54.6 | | | | 46.8 to 56.1 | | | | 46.3 to 55.5 | | | |
-| Input 1/gm, QA as four devices (ohm) | 42.5 to 57.5 | | | | | 46.6 to 55.0 | | | | | | | |
-| Supply power (mW) | at most 14 | 12.4 | | | | 12.3 | | | | | | | |
-| Stability factor mu, smallest | above 1 | 1.13 | 1.10 | 1.13 | 1.17 | 1.10 | 1.08 | 1.10 | 1.13 | | | | |
-| Largest Vce, any state (V) | at most 1.6 | 1.515 | 1.443 | 1.449 | 1.587 | 1.510 | 1.458 | 1.436 | 1.589 | | | | |
-| Largest Vce while biased (V) | at most 1.4 | 1.310 | 1.249 | 1.332 | 1.380 | 1.283 | 1.221 | 1.304 | 1.344 | | | | |
-| Peaking, 10 to 30 GHz over in-band (dB) | at most 0 | -16.1 | -15.2 | -16.3 | -14.3 | -17.2 | -17.4 | -18.6 | -15.6 | | | | |
-| Buffer's own peaking (dB) | at most 0.5 | 0.009 | 0.036 | 0.011 | 0.001 | 0.018 | 0.058 | 0.021 | 0.003 | | | | |
-| Output ripple, no input (mV) | at most 1 | 0.029 | 0.038 | 0.030 | 0.021 | 0.034 | 0.044 | 0.047 | 0.023 | | | | |
-| Ripple decay after a kick | at most 0.5 | 0.009 | 0.012 | 0.008 | 0.006 | 0.009 | 0.014 | 0.016 | 0.005 | | | | |
-| Transient gain, -30 dBm tone (dB) | at least 12 | 20.9 | 19.7 | 19.6 | 20.5 | 19.6 | 18.8 | 18.5 | 18.8 | | | | |
-| Start-up (us) | at most 1 | 0.17 | 0.20 | 0.22 | 0.14 | 0.24 | 0.33 | 0.32 | 0.17 | | | | |
-| Supply current in power-down (uA) | at most 10 | 2.26 | 3.16 | 2.35 | 2.74 | 3.89 | 8.16 | 4.75 | 4.58 | | | | |
-| Q2 collector above base, idle (V) | at least 0.05 | 0.173 | 0.135 | 0.132 | 0.240 | 0.175 | 0.136 | 0.134 | 0.239 | | | | |
-| Q3 collector above base, idle (V) | printed only | 0.144 | 0.113 | 0.106 | 0.183 | 0.145 | 0.113 | 0.106 | 0.184 | | | | |
-| rfout DC level, idle (V) | at least 0.35 (0.42 at tt) | 0.442 | 0.445 | 0.375 | 0.441 | 0.442 | 0.445 | 0.375 | 0.440 | | | | |
-| IIP3 on the model (dBm) | at least -14 | | | | | -7.69 | -8.79 | -2.02 | -6.37 | | | | |
-| Model gain against transistors (dB) | at most 0.5 | | | | | 0.0004 | 0.005 | 0.004 | 0.004 | | | | |
+RESULTS_TABLE
 
-Every row that is built is met on the extracted core, and the noise figure,
-S11, gain and 1/gm also with the wiring put back. The noise figure at
-slow_hot, the headline, is 3.89 dB on the extraction and 3.93 dB wired,
-against the 4.0 dB limit. The repaired core costs 0.06 dB at slow_hot against
-the first drawn core (3.83 dB), because its stacks and plates add capacitance
-on Q1's collector, and L1 came down to 4.52 nH to keep the tank centred. The
-counted wiring adds another 0.04 dB there. Start-up and the current in
-power-down are set by the extracted capacitance of the pd buffer and by ML at
-0.5/2.5. The largest Vce in any state is the supply plus a few millivolts,
-from devices that are off in power-down with the collector at vdd. Stretch
-rows at tt on the extracted core: the noise figure is 3.36 dB against 3.0 dB
-(missed) and S11 -16.4 dB against -12 dB (met). The pending list
-(`signoff/pending`) is empty.
+The stability row's minimum is read with pd asserted at 30 GHz, where every
+device is off. With pd released mu is at least MU_PDLOW (MU_PDLOW_WHERE). The
+headline, nf at slow_hot, is 3.97 dB against the 4.0 dB limit. Stretch rows
+at tt: nf 3.37 dB against 3.0 dB (missed) and S11 -16.4 dB against -12 dB
+(met).
 
-The two model rows are not from the CI run of b5281ee. They are from the
-clean-clone CI run of commit 2772f96 (CI time 1451 s, every configuration
-SIGNOFF PASS), the Verilog-A model fitted to the extracted core at each
-corner (see "Model" below). `make records-twotone` on the same sources read
-the same figures (`doc/records_twotone.txt`).
+The capacitance-only extraction without any wiring (`make records-c`,
+`doc/records_c.txt`, same circuit) reads:
+
+| Row | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Noise figure (dB) | 3.32 | 3.86 | 3.43 | 2.84 |
+| S11 (dB) | -16.4 | -15.3 | -11.9 | -18.8 |
+| Gain (dB) | 18.0 | 17.4 | 17.3 | 16.7 |
+| 1/gm, nominal (ohm) | 48.77 | 50.01 | 64.23 | 44.94 |
+
+So the wiring costs 0.11 dB of noise figure at slow_hot in all, and 1/gm at
+tt moves 0.18 ohm between the two views (48.96 ohm on the resistance view).
+The noise split at slow_hot on the resistance view (`signoff sim
+records/huallo_records.toml noise_split_5p15 noise_split_5p85`, commit
+b143d39) reads F - 1 = 1.480 at 5.15 GHz and 1.495 at 5.85 GHz, the worst
+edge:
+
+| Share of F - 1 | 5.15 GHz | 5.85 GHz |
+|---|---|---|
+| Q1, 32 units (`xdut_xcb_npn13g2_x32`) | 0.955 | 0.973 |
+| L1's loss | 0.225 | 0.173 |
+| Q2, 14 units | 0.044 | 0.073 |
+| R2 (`xdut_xce_x2`) | 0.057 | 0.064 |
+| Le's loss | 0.053 | 0.041 |
+| Q3 | 0.032 | 0.044 |
+| cb_stage's wiring (`xdut_xcb`) | 0.032 | 0.034 |
+| RE (`xdut_xce_x3`) | 0.016 | 0.012 |
+| ef_buffer's stopper and its heads (`xdut_xef_x5`, `xdut_xef`) | 0.016 | 0.025 |
+
+Most of cb_stage's wiring is the counted terminal wiring of Q1's base, emitter
+and collector (0.010, 0.010 and 0.007 at 5.15 GHz).
 
 The extraction joins the four QA units of the bias core into one device with
 nx=4, which then takes one mismatch draw instead of four, so the rin row
 reads a wider spread than the drawn core has. The bench `rin_units` splits
 that device again before it simulates, and its own row holds the same
 limits. The cause is in `doc/failures.rst`.
-
-The block configurations of the same run (each block extracted, the others as
-schematics with their wire loads) read S11 -11.9 dB (cb_stage, worst at
-slow_cold), gain 15.1 dB (ce_stage, lowest at fast_cold), rin 47.1 to 56.2 ohm
-over 30 samples (ptat_bias) and the buffer's own peaking 0.055 dB (ef_buffer),
-each SIGNOFF PASS.
 
 ## Building and checking
 
@@ -308,7 +336,7 @@ failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | Builds the netlists, runs the rf, stab, rin and tran benches at tt and prints the results table |
-| `make check` | The test command. Builds the netlists, the layouts and the block decks, takes the path currents and runs the via and current check, runs the tests (pytest) and the whole `signoff run` of every configuration in `signoff/` at every corner with the mismatch samples, then prints `signoff/pending` |
+| `make check` | The test command. Builds the netlists, the layouts and the block decks, takes the path currents and runs the via and current check, checks the resistance extraction for orphaned nodes, runs the tests (pytest) and the whole `signoff run` of every configuration in `signoff/` at every corner with the mismatch samples, then prints `signoff/pending` |
 | `make gds` | Draws the four blocks into `build/gds` |
 | `make model` | Compiles the Verilog-A model with OpenVAF into `build/model/huallo_lna.osdi` |
 | `make decks` | Writes each block configuration's deck, with the other blocks' netlists included, into `build/benches` |
@@ -319,7 +347,8 @@ failed is on the pending list.
 | `make jopt` | The J_opt study of npn13G2, which writes `doc/jopt.csv`, `doc/jopt_count.csv` and `doc/jopt.png` |
 | `make records` | Runs kept outside CI, written to `doc/records.txt` (see below) |
 | `make records-extracted` | The crossings' shortest benches and the 300-sample rin and rin_units runs on the extracted core, written to `doc/records_extracted.txt` |
-| `make records-rc` | rf and stab at the four corners with Magic's resistance extraction ("rc") of the drawn blocks, written to `doc/records_rc.txt` |
+| `make records-c` | rf and rin at the four corners on the capacitance-only extraction, without the wiring put back, written to `doc/records_c.txt` |
+| `make orphans` | Magic's resistance extraction of the four blocks, which fails on any npn13G2 terminal hung on an arbitrary node |
 | `make records-twotone` | The two-tone runs with 10 MHz spacing at the four corners, slow_cold without tones, and the model bench at the four corners, written to `doc/records_twotone.txt` |
 | `make curves` | The datasheet's curves from runs of the extracted core (`doc/curve_*.png`), with gnuplot |
 | `make curves-im3` | The two-tone plot `doc/curve_im3.png`, from the model bench's runs of `make records-twotone` |
@@ -381,9 +410,12 @@ F - 1 is its output noise, squared, over the output noise that the 290 K
 source would give through the same gain, 4kT0 x 50 ohm x (onoise/inoise)^2.
 Every device is charged to the subcircuit instance that holds it, so the
 kit's npn13G2, rsil and MOS cells and our coil each count as one, and the
-units of an array are charged together (xq1_0 to xq1_31 become
-`xdut_xcb_xq1`). Names are printed with underscores in place of dots, for
-example:
+units of an array are charged together. On the schematic xq1_0 to xq1_31
+become `xdut_xcb_xq1`. The extraction renames every device, so there the
+devices of one instance with the same cell, nets and parameters are one
+array, named after the instance, the cell and the count: Q1's units become
+`xdut_xcb_npn13g2_x32`. Names are printed with underscores in place of dots,
+for example (schematic):
 
 | Figure | Instance |
 |---|---|
@@ -400,7 +432,10 @@ Shares above 0.002 are printed, along with their sum over every device
 inoise as the rf bench takes it (`nf_inoise_db`). The script fails when the
 sum and inoise disagree by more than 1e-4 of F - 1, which is what counting a
 device's parts as well as its total would do. Each frequency is its own
-bench because signoff's summary line shows at most 30 figures.
+bench because signoff's summary line shows at most 30 figures. Beyond 27
+shares the line keeps the 25 largest and adds their `rest` and
+`rest_count`. The benches run with the terminal wiring put back, whose
+resistors are charged to their block (`xdut_xcb` for Q1's paths).
 
 ### Two-tone run
 
@@ -485,21 +520,27 @@ run at the crossings.
 
 ### Magic's resistance extraction
 
-`make records-rc` runs rf and stab at the four corners with signoff's
-resistance extraction ("rc") of the four drawn blocks, into
-`doc/records_rc.txt` (commit b5281ee). It reads nf 5.14, 6.19, 5.34 and
-4.49 dB and S11 -8.0, -8.6, -8.0 and -7.2 dB at tt, slow_hot, slow_cold and
-fast_cold, with mu 1.095 or more. With cb_stage alone in "rc" and the other
-blocks in "c", nf at tt reads 4.80 dB and S11 -7.7 dB, while ce_stage,
-ef_buffer or ptat_bias alone move nf by at most 0.27 dB (ptat_bias's "rc"
-netlist moves 1/gm to 56.6 ohm). In cb_stage's "rc" netlist the 32 bases of
-Q1 are joined at one node of the device region, and RB and CB's plate reach
-it through one 34.6 ohm piece, while the via and current check counts
-0.200 ohm of drawn cuts and metal from the base plates to CB. Magic gives the
-wires to an npn13G2 no resistance, so the figure comes from its model of
-the device's own connection and not from the drawn path. Where the 34.6 ohm
-comes from was not traced further, and the difference between the two
-readings is an open question of this design.
+The "rc" record of commit b5281ee read nf 6.19 dB at slow_hot, with Q1's 32
+bases behind a 34.6 ohm piece. That piece was RB's own feed (one contact, one
+Via1, one Via2 and thin metal): the base net had no label, so Magic hung the
+bases on the first terminal node it met, RB's head, and logged an orphaned
+node. It was not the device's own connection, as this README once read. The
+labels, the pins moved to where their arrays meet their nets and the redrawn
+bias paths are in "Layout" above, and `doc/failures.rst` keeps each fault
+found on the way. `make orphans` runs the extraction of the four blocks and
+fails on any orphaned node in their logs (`layout/orphans.tcl`).
+
+Magic still logs "Error in extracting node" for the emitters of the
+multi-emitter units (Q3's two Nx=6 devices, the limiter reference's 16 Nx=10
+units and the clamp QC). Magic finds such an emitter as a diffusion node with
+no metal of its own, and signoff joins it to its net's label like every
+npn13G2 emitter, so nothing is lost.
+
+`make records-c` runs rf and rin at the four corners on the
+capacitance-only extraction without any wiring put back, into
+`doc/records_c.txt`, beside the signed view. At commit 00000000 1/gm at tt
+reads 48.773 ohm there and 48.956 ohm on the resistance view with the
+terminal wiring.
 
 ### A leak on the limiter's reference
 
