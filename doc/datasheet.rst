@@ -7,17 +7,17 @@ match needs no base coil and survives the pad and wiring parasitics of the
 layout. A PTAT constant-gm bias cell holds that 1/gm near 50 ohm. A degenerated
 common-emitter stage with a shunt-peaked resistive load gives the gain, and an
 emitter follower drives the mixer input (200 fF in parallel with 1 kohm). The
-core draws 12.3 mW from 1.5 V and has a power-down pin.
+core draws 12.1 mW from 1.5 V and has a power-down pin.
 
-Unless a figure says otherwise, it comes from the extracted core (capacitance
-only, all four blocks drawn), in the clean-clone CI run of commit d26741f
+Unless a figure says otherwise, it comes from the extracted core (Magic's
+resistance extraction of all four drawn blocks, with the wiring to the
+npn13G2 terminals put back), in the clean-clone CI run of commit b143d39
 (``signoff run signoff/huallo.toml``, the figures in its ``spec/values.csv``).
-The circuit and layout of that commit are the ones described here. The
-model's figures come from the clean-clone CI run of commit 2772f96, which
-added the model and read the same figures as ``make records-twotone`` on its
-sources (``doc/records_twotone.txt``). The transistors' 10 MHz two-tone runs
-come from that record only. Curves are
-from ``make curves`` and ``make curves-im3``, and each picture names its run.
+The circuit and layout of that commit are the ones described here, and the
+model's figures come from the same run. The transistors' 10 MHz two-tone runs
+come from ``doc/records_twotone.txt``, made before R_ptat was shortened by 2%
+and on the capacitance-only extraction. Curves are from ``make curves`` and
+``make curves-im3`` of that earlier circuit, and each picture names its run.
 
 Block diagram
 -------------
@@ -125,34 +125,34 @@ figures are the worst from 5.15 to 5.85 GHz.
      - Run
    * - Noise figure, worst in band (290 K source)
      - 2.87
-     - 3.36
-     - 3.89
+     - 3.37
+     - 3.97
      - dB
-     - CI d26741f, rf
+     - CI b143d39, rf
    * - S11, worst in band
-     - -19.0
+     - -18.8
      - -16.4
      - -11.8
      - dB
-     - CI d26741f, rf
+     - CI b143d39, rf
    * - Voltage gain from the available source voltage, lowest in band
      - 16.7
      - 18.0
      - 18.0
      - dB
-     - CI d26741f, rf
+     - CI b143d39, rf
    * - Gain of a -30 dBm 5.5 GHz tone in transient
-     - 18.5
-     - 19.6
-     - 19.6
+     - 18.4
+     - 19.5
+     - 19.5
      - dB
-     - CI d26741f, tran
+     - CI b143d39, tran
    * - IIP3 at 5.5 GHz, 10 MHz spacing, on the model
-     - -8.79
-     - -7.69
-     - -2.02
+     - -8.47
+     - -7.77
+     - -3.48
      - dBm
-     - CI 2772f96, model
+     - CI b143d39, model
    * - IIP3 at 5.5 GHz, 10 MHz spacing, transistors
      - -9.25
      - -7.40
@@ -160,64 +160,67 @@ figures are the worst from 5.15 to 5.85 GHz.
      - dBm
      - records-twotone, twotone
    * - Input 1/gm, 30 mismatch samples at tt
-     - 46.8
-     - 49.7
-     - 56.1
+     - 46.1
+     - 49.0
+     - 55.2
      - ohm
-     - CI d26741f, rin
+     - CI b143d39, rin
    * - Supply power at tt
      -
-     - 12.3
+     - 12.1
      -
      - mW
-     - CI d26741f, tran
+     - CI b143d39, tran
    * - Supply current, pd asserted at 1.0 V
-     - 3.9
-     - 3.9
-     - 8.2
+     - 4.0
+     - 4.0
+     - 8.6
      - uA
-     - CI d26741f, tran
+     - CI b143d39, tran
    * - Start-up, supply ramp or pd release to IC1 within 2%
      - 0.17
      - 0.24
      - 0.33
      - us
-     - CI d26741f, tran
+     - CI b143d39, tran
    * - Stability factor mu, 0.1 to 30 GHz, pd low and high
-     - 1.08
-     - 1.10
+     - 1.09
+     - 1.12
      -
      -
-     - CI d26741f, stab
+     - CI b143d39, stab
    * - Largest Vce of any npn13G2, any state
-     - 1.436
+     - 1.435
      - 1.510
      - 1.589
      - V
-     - CI d26741f, tran
+     - CI b143d39, tran
    * - Largest Vce while biased, -20 dBm tone
-     - 1.221
-     - 1.283
-     - 1.344
+     - 1.216
+     - 1.287
+     - 1.362
      - V
-     - CI d26741f, tran
+     - CI b143d39, tran
    * - rfout DC level
-     - 0.375
-     - 0.442
-     - 0.445
+     - 0.369
+     - 0.435
+     - 0.438
      - V
-     - CI d26741f, tran
+     - CI b143d39, tran
    * - Output with no input, peak to peak
      - 0.023
      - 0.034
      - 0.047
      - mV
-     - CI d26741f, tran
+     - CI b143d39, tran
 
-The 1/gm row is the specification's at tt only. Over 300 samples at tt it
-spreads from 41.3 to 58.2 ohm (sigma 2.76 ohm) with the extraction's QA joined
-into one device, and from 45.1 to 55.4 ohm (sigma 1.98 ohm) with the four
-drawn QA units kept apart (``doc/records_extracted.txt``). The specification
+The 1/gm row is the specification's at tt only, and its typical figure is the
+nominal run (``signoff sim`` rin at tt, 48.96 ohm). With the four drawn QA
+units kept apart the 30 samples read 45.9 to 54.1 ohm. Over 300 samples at tt,
+on the capacitance-only extraction before R_ptat was shortened, it spread
+from 41.3 to 58.2 ohm (sigma 2.76 ohm) with the extraction's QA joined into
+one device, and from 45.1 to 55.4 ohm (sigma 1.98 ohm) with the four units
+kept apart (``doc/records_extracted.txt``). The specification
 asks for IIP3 on the model. The transistors' own 10 MHz runs are given beside
 it, and the model follows the short 100 MHz run that CI makes, as described
 under Linearity below.
@@ -246,7 +249,9 @@ the match its constancy, so 1/gm falls with temperature at tt:
      -
      - 51.0 (slow_hot)
 
-All in ohm, from ``make curves`` at d26741f (the rin bench). S11 stays at
+All in ohm, from ``make curves`` at d26741f (the rin bench), before R_ptat was
+shortened by 2%, which lowers each figure by about 2% (1/gm at tt, nominal,
+now reads 48.96 ohm). S11 stays at
 -11.8 dB or better at every corner all the same. A designer who places Huallo where the
 die runs hot should expect the input to look nearer 43 ohm.
 
@@ -266,10 +271,11 @@ Small-signal curves
 Layout effects
 --------------
 
-The capacitance-only extraction leaves out every via and wire resistance, so
-the project counts the cuts and metal squares of each current path in the GDS
-(``make vias``) and puts them back into the extracted netlist (the wired
-benches). The wiring costs at most 0.04 dB of noise figure:
+The figures above stand on Magic's resistance extraction, which counts
+every wire but those to npn13G2 terminals, with those put back from counted
+cuts and metal (``make vias``). Against the capacitance-only extraction with
+no wiring at all (``make records-c``, ``doc/records_c.txt``, same circuit) the
+wiring costs up to 0.11 dB of noise figure:
 
 .. list-table::
    :header-rows: 1
@@ -279,101 +285,25 @@ benches). The wiring costs at most 0.04 dB of noise figure:
      - slow_hot
      - slow_cold
      - fast_cold
-   * - Noise figure, capacitance only / wired (dB)
-     - 3.36 / 3.37
-     - 3.89 / 3.93
-     - 3.48 / 3.49
-     - 2.87 / 2.87
-   * - S11, capacitance only / wired (dB)
-     - -16.4 / -16.5
-     - -15.1 / -15.3
-     - -11.8 / -11.9
-     - -19.0 / -19.0
-   * - Gain, capacitance only / wired (dB)
-     - 18.0 / 17.9
-     - 17.6 / 17.3
-     - 17.5 / 17.3
+   * - Noise figure, capacitance only / resistance view (dB)
+     - 3.32 / 3.37
+     - 3.86 / 3.97
+     - 3.43 / 3.50
+     - 2.84 / 2.87
+   * - S11, capacitance only / resistance view (dB)
+     - -16.4 / -16.4
+     - -15.3 / -15.1
+     - -11.9 / -11.8
+     - -18.8 / -18.8
+   * - Gain, capacitance only / resistance view (dB)
+     - 18.0 / 18.0
+     - 17.4 / 17.2
+     - 17.3 / 17.3
      - 16.7 / 16.7
 
-The 1/gm over 30 samples at tt reads 46.3 to 55.5 ohm wired. All from the CI
-run of d26741f.
-
-The paths, from ``make vias`` at commit b5281ee (typical resistance at 27 C,
-the current is the largest of any corner or crossing plus 10%):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Path
-     - Current (mA)
-     - Cuts (ohm)
-     - Metal (ohm)
-     - Budget (ohm)
-   * - Q1 emitter
-     - 0.958
-     - 0.111
-     - 0.061
-     - 0.3 + 0.2
-   * - Q1 base
-     - 0.003
-     - 0.070
-     - 0.130
-     - 0.6 + 0.4
-   * - Q1 collector
-     - 0.957
-     - 0.419
-     - 0.447
-     - 0.5 + 0.5
-   * - Q2 emitter
-     - 4.865
-     - 0.355
-     - 0.274
-     - 0.5 + 0.5
-   * - Q2 collector
-     - 4.860
-     - 0.172
-     - 0.398
-     - 1 + 1
-   * - Q3 collector
-     - 4.170
-     - 0.467
-     - 0.286
-     - 1 + 1
-   * - Q3 emitter
-     - 4.172
-     - 0.049
-     - 0.330
-     - 1 + 1
-   * - Q3 sink
-     - 3.687
-     - 0.214
-     - 0.037
-     - 1 + 1
-   * - Q1's replica
-     - 0.238
-     - 0.352
-     - 0.332
-     - 2.0 + 1.2
-   * - Q2's replica
-     - 0.700
-     - 1.033
-     - 0.731
-     - 7 + 7
-   * - Rail feed
-     - 1.064
-     - 0.404
-     - 0.081
-     - 0.5 + 0.5
-   * - vdd main
-     - 2.407
-     - 0.111
-     - 0.126
-     - 0.5 + 0.5
-   * - vss main
-     - 2.407
-     - 0.272
-     - 0.131
-     - 0.5 + 0.5
+1/gm at tt, nominal, reads 48.77 ohm on the capacitance-only extraction and
+48.96 ohm on the resistance view. The paths, their budgets and the part that
+each view counts are tabled in the README ("Current paths").
 
 .. image:: layout.png
 
@@ -386,7 +316,7 @@ Start-up and power-down
 
 The bias settles within 0.33 us of the supply ramp or of pd's release at every
 corner, a third of the 1 us allowed. With pd asserted the core draws at most
-8.2 uA (slow_hot). At power-down vb2 falls slowly, to keep Le2 from ringing
+8.6 uA (slow_hot). At power-down vb2 falls slowly, to keep Le2 from ringing
 against Q2's emitter.
 
 .. image:: curve_startup.png
@@ -414,30 +344,34 @@ deck and a two-tone test with 10 MHz spacing.
      - Gain at 5.5 GHz, model less transistors (dB)
    * - tt
      - -7.40
-     - -7.71
-     - -7.69
-     - 0.0004
+     - -7.79
+     - -7.77
+     - 0.0009
    * - slow_hot
      - -9.25
-     - -8.78
-     - -8.79
+     - -8.45
+     - -8.47
      - 0.005
    * - slow_cold
      - -1.39
-     - -2.02
-     - -2.02
-     - 0.004
+     - -3.48
+     - -3.48
+     - 0.005
    * - fast_cold
      - -5.47
-     - -6.36
-     - -6.37
+     - -5.72
+     - -5.72
      - 0.004
 
-Every transistor run reads an IM3 slope of 3.01 to 3.07 between its two
-levels, and IM3 stands 36 dB or more above the half-spacing bins. The short
-run agrees with the 10 MHz run within 0.3 to 0.9 dB, and the model reads
-0.46 dB high at slow_hot, the worst corner. The worst IIP3 is then about 5 dB above
-the specification's -14 dBm on either. The model's gain differs from the
+The 10 MHz transistor column is ``doc/records_twotone.txt``, of the earlier
+circuit on the capacitance-only extraction. The other columns are from the
+CI run of b143d39 on the resistance view.
+
+In the records every 10 MHz transistor run reads an IM3 slope of 3.01 to
+3.07 between its two levels, and IM3 stands 36 dB or more above the
+half-spacing bins. The short run agreed with the 10 MHz run within 0.3 to
+0.9 dB there. The worst IIP3 is about 5 dB above the specification's -14 dBm
+on either. The model's gain differs from the
 transistors' by up to 0.8 dB at the band edges, because its input resistance
 is the one at 5.5 GHz, while the transistors' changes by about 20 ohm across
 the band (45 to 64 ohm at tt). Its noise figure is within 0.013 dB at 5.5 GHz and

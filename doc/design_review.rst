@@ -582,7 +582,7 @@ them stands on ``signoff/pending`` under its own key until it is built.
      - Open (``signoff/pending``: rfin_esd).
 
 The CI run of the table is the clean-clone run of commit b143d39 (``.ci/run``,
-CI time CI_TIME s on 8 cores). Its stab bench reads mu 1.62 / 1.55 / 1.62 /
+CI time 5573 s on 8 cores). Its stab bench reads mu 1.62 / 1.55 / 1.62 /
 1.42 with pd released and 1.12 / 1.09 / 1.12 / 1.15 with pd asserted at tt /
 slow_hot / slow_cold / fast_cold, the asserted minimum at 30 GHz. Before the
 switch, one tran run at tt took 1466 s on the capacitance-only extraction and

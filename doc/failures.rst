@@ -486,3 +486,24 @@ adds, the heads of ef_buffer's stopper (2.8 ohm each) the largest.
    rhigh 3.165 um), which raises every current that follows I_ptat by 2%:
    nf 3.971 dB and S11 -15.15 dB at slow_hot, S11 -11.84 dB at slow_cold, 1/gm
    48.96 ohm at tt. This is the design now.
+
+CI time on the resistance view
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tran bench takes about 1.5 times as long on the resistance view as on the
+capacitance-only extraction (2196 s against 1466 s at tt, timed with other
+runs on the machine), and the model bench 1.7 times (1274 s against 749 s).
+With ptat_bias alone on the capacitance-only view tran took 1408 s, so the
+cost is the bias cell's resistor mesh: its "rc" netlist holds 1,993
+resistors, 1,323 of them on vdd between the mirrors' sources. In the
+clean-clone CI run of b143d39 the main configuration's rows took 3547 s, and
+CI as a whole took 5573 s, against an aim of 50 minutes.
+
+1. The time-outs of tran and the model bench were raised to 75 and 45
+   minutes, because the first "rc" tran run at tt stopped at 25 minutes.
+2. ngspice's KLU solver in place of SPARSE 1.3 for tran: one run at tt took
+   1520 s, on a quieter machine, and gave the CI run's power, start-up and
+   largest Vce at tt to the third digit. It is not in the decks, because the
+   model bench's noise runs can't use it and it was not run at every corner.
+3. Not tried: a vdd main of fewer, wider plates in the bias cell, which would
+   give Magic fewer terminal nodes to mesh.

@@ -222,7 +222,7 @@ at the four corners and five crossings) into `build/currents.txt`. Nothing
 there is copied by hand. The bias cell's mains carry the supply current less
 Q2's and Q3's collector currents, which reach vdd through L2 and the buffer.
 
-The paths from `make vias` at commit 00000000 (typical resistance at 27 C;
+The paths from `make vias` at commit b143d39 (typical resistance at 27 C;
 the current is the run's largest plus 10%, with its corner; the worst load is
 the most loaded cut, contact or line of the path against the kit's limit; the
 last column is the part that the wired benches add):
@@ -274,16 +274,41 @@ Every row is judged on Magic's resistance extraction ("rc") of the four
 drawn blocks, with the wiring to the npn13G2 terminals put back by the wired
 benches at the corner's temperature and resistance corner (see "Current
 paths"). The table is from the clean-clone CI run of commit b143d39
-(`.ci/run`, CI time CI_TIME s on 8 cores), every configuration SIGNOFF_VERDICT.
+(`.ci/run`, CI time 5573 s on 8 cores), every configuration SIGNOFF PASS.
 The rin rows are the range of 30 mismatch samples at tt.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Noise figure, worst in band (dB) | at most 4.0 | 3.37 | 3.97 | 3.50 | 2.87 |
+| S11, worst in band (dB) | at most -9 | -16.4 | -15.1 | -11.8 | -18.8 |
+| Gain into the mixer, lowest in band (dB) | at least 12 | 18.0 | 17.2 | 17.3 | 16.7 |
+| Input 1/gm, 30 samples (ohm) | 42.5 to 57.5 | 46.1 to 55.2 |  |  |  |
+| Input 1/gm, QA as four devices (ohm) | 42.5 to 57.5 | 45.9 to 54.1 |  |  |  |
+| Supply power (mW) | at most 14 | 12.1 |  |  |  |
+| Stability factor mu, smallest (pd asserted) | above 1 | 1.12 | 1.09 | 1.12 | 1.15 |
+| Largest Vce, any state (V) | at most 1.6 | 1.510 | 1.460 | 1.435 | 1.589 |
+| Largest Vce while biased (V) | at most 1.4 | 1.287 | 1.216 | 1.320 | 1.362 |
+| Peaking, 10 to 30 GHz over in-band (dB) | at most 0 | -17.2 | -17.3 | -18.3 | -15.3 |
+| Buffer's own peaking (dB) | at most 0.5 | 0.017 | 0.057 | 0.019 | 0.002 |
+| Output ripple, no input (mV) | at most 1 | 0.034 | 0.043 | 0.047 | 0.023 |
+| Ripple decay after a kick | at most 0.5 | 0.010 | 0.014 | 0.016 | 0.005 |
+| Transient gain, -30 dBm tone (dB) | at least 12 | 19.5 | 18.5 | 18.4 | 19.0 |
+| Start-up (us) | at most 1 | 0.24 | 0.33 | 0.32 | 0.17 |
+| Supply current in power-down (uA) | at most 10 | 3.98 | 8.57 | 5.02 | 4.62 |
+| Q2 collector above base, idle (V) | at least 0.05 | 0.182 | 0.141 | 0.141 | 0.251 |
+| rfout DC level, idle (V) | at least 0.35 (0.42 at tt) | 0.435 | 0.438 | 0.369 | 0.432 |
+| IIP3 on the model (dBm) | at least -14 | -7.77 | -8.47 | -3.48 | -5.72 |
+| Model gain against transistors (dB) | at most 0.5 | 0.0009 | 0.0050 | 0.0049 | 0.0043 |
 
 The stability row's minimum is read with pd asserted at 30 GHz, where every
-device is off. With pd released mu is at least MU_PDLOW (MU_PDLOW_WHERE). The
+device is off. With pd released mu is at least 1.42 (fast_cold, at
+0.5 GHz), and 1.55 to 1.62 at the other corners. The
 headline, nf at slow_hot, is 3.97 dB against the 4.0 dB limit. Stretch rows
 at tt: nf 3.37 dB against 3.0 dB (missed) and S11 -16.4 dB against -12 dB
-(met).
+(met). `signoff/pending` lists the work that is not built yet (the coils'
+DC resistance, power-down held in order, the ESD pair, compression, a fault
+on a short bench, the datasheet's integrator items, the README's order) and
+the CI time.
 
 The capacitance-only extraction without any wiring (`make records-c`,
 `doc/records_c.txt`, same circuit) reads:
@@ -538,7 +563,7 @@ npn13G2 emitter, so nothing is lost.
 
 `make records-c` runs rf and rin at the four corners on the
 capacitance-only extraction without any wiring put back, into
-`doc/records_c.txt`, beside the signed view. At commit 00000000 1/gm at tt
+`doc/records_c.txt`, beside the signed view. At commit b143d39 1/gm at tt
 reads 48.773 ohm there and 48.956 ohm on the resistance view with the
 terminal wiring.
 
