@@ -34,10 +34,13 @@ Block diagram
           vb1, lim, rail, vb2, vb3 from ptat_bias, which pd powers down
 
 The four coils (Le 4 nH, L1 4.52 nH, L2 0.6 nH and Le2 1.8 nH) are not drawn.
-They are placed outside the core, and the figures assume a Q of 10 at
-5.5 GHz. QL is a single-emitter limiter on Q1's collector. It idles near
-30 nA and clamps the tank's downward swing on a large input, so that no
-biased device runs above 1.4 V collector to emitter.
+They are placed outside the core, and the figures assume a Q of 10 at 5.5 GHz
+with the same series loss at DC. Q1's bias replica copies Le's share of that
+loss. A coil with only a fraction of that resistance at DC raises Q1's current
+and takes 1/gm at tt below the specification's window, so such a coil fails
+the 1/gm row. QL is a single-emitter limiter on Q1's collector. It idles near
+30 nA and clamps the tank's downward swing on a large input, so that no biased
+device runs above 1.4 V collector to emitter.
 
 Pins
 ----
@@ -109,9 +112,9 @@ Electrical characteristics
 
 Minimum, typical (tt) and maximum over the four corners tt (1.5 V, 27 C),
 slow_hot (ss, wcs passives and HBT, 1.425 V, 85 C), slow_cold (the same at
--20 C) and fast_cold (ff, bcs, 1.575 V, -20 C). The source is 50 ohm through
-a pad model (15 ohm and 80 fF) and the load is the mixer input. In-band
-figures are the worst from 5.15 to 5.85 GHz.
+-20 C) and fast_cold (ff, bcs, 1.575 V, -20 C). The source is 50 ohm, and
+the pad model is 15 ohm in series with 80 fF from rfin to ground. The load is
+the mixer input. In-band figures are the worst from 5.15 to 5.85 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -147,13 +150,15 @@ figures are the worst from 5.15 to 5.85 GHz.
      - 19.5
      - dB
      - CI b143d39, tran
-   * - IIP3 at 5.5 GHz, 10 MHz spacing, on the model
+   * - IIP3 at 5.5 GHz, 10 MHz spacing, on the model, small-signal (tones of
+       -54 and -48 dBm each)
      - -8.47
      - -7.77
      - -3.48
      - dBm
      - CI b143d39, model
-   * - IIP3 at 5.5 GHz, 10 MHz spacing, transistors
+   * - IIP3 at 5.5 GHz, 10 MHz spacing, transistors, small-signal (tones of
+       -54 and -48 dBm each)
      - -9.25
      - -7.40
      - -1.39
@@ -368,8 +373,11 @@ circuit on the capacitance-only extraction. The other columns are from the
 CI run of b143d39 on the resistance view.
 
 In the records every 10 MHz transistor run reads an IM3 slope of 3.01 to
-3.07 between its two levels, and IM3 stands 36 dB or more above the
-half-spacing bins. The short run agreed with the 10 MHz run within 0.3 to
+3.07 between -54 and -48 dBm a tone, and IM3 stands 36 dB or more above the
+half-spacing bins. Larger tones read a lower intercept, because QL starts to
+conduct on the envelope's peaks, and the model's cubic does not show this.
+In the same records the fast_cold run reads a slope of 3.27 already between
+-48 and -42 dBm. The short run agreed with the 10 MHz run within 0.3 to
 0.9 dB there. The worst IIP3 is about 5 dB above the specification's -14 dBm
 on either. The model's gain differs from the
 transistors' by up to 0.8 dB at the band edges, because its input resistance

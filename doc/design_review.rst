@@ -580,6 +580,13 @@ them stands on ``signoff/pending`` under its own key until it is built.
      - High
      - Left to the ESD work.
      - Open (``signoff/pending``: rfin_esd).
+   * - E17
+     - The datasheet left the pad's topology, IIP3 tone level and coils' DC
+       resistance open.
+     - Medium
+     - All three named, with QL's effect on larger tones and 1/gm failing
+       for coils with less DC resistance.
+     - Datasheet text. Open (``signoff/pending``: coil_dc).
 
 The CI run of the table is the clean-clone run of commit b143d39 (``.ci/run``,
 CI time 5573 s on 8 cores). Its stab bench reads mu 1.62 / 1.55 / 1.62 /

@@ -21,9 +21,13 @@ the mixer (200 fF in parallel with 1 kohm).
 
 The four coils (Le 4 nH, L1 4.52 nH, L2 0.6 nH and Le2 1.8 nH) are lumped
 models with a Q of 10 at 5.5 GHz, in the top level `spice/huallo.spice`,
-outside the blocks. L1 was 5.3 nH on the schematic. The drawn core's
-capacitance on Q1's collector moved the tank down, to 4.7 nH for the first
-layout and 4.52 nH once its paths were widened for their currents.
+outside the blocks. The model's series loss is its DC resistance too, and Q1's
+bias replica copies Le's share of it. A coil with only a fraction of that
+resistance at DC raises Q1's current and takes 1/gm at tt below the
+specification's window, so such a coil fails the 1/gm row. L1 was 5.3 nH on
+the schematic. The drawn core's capacitance on Q1's collector moved the tank
+down, to 4.7 nH for the first layout and 4.52 nH once its paths were widened
+for their currents.
 
 A single-emitter device QL on Q1's collector limits the tank's downward swing,
 because Q2 cuts off when the tank is low. QL idles near 30 nA and takes about
@@ -305,10 +309,10 @@ device is off. With pd released mu is at least 1.42 (fast_cold, at
 0.5 GHz), and 1.55 to 1.62 at the other corners. The
 headline, nf at slow_hot, is 3.97 dB against the 4.0 dB limit. Stretch rows
 at tt: nf 3.37 dB against 3.0 dB (missed) and S11 -16.4 dB against -12 dB
-(met). `signoff/pending` lists the work that is not built yet (the coils'
-DC resistance, power-down held in order, the ESD pair, compression, a fault
-on a short bench, the datasheet's integrator items, the README's order) and
-the CI time.
+(met). `signoff/pending` lists the failing case of a coil with less DC
+resistance, the work that is not built yet (power-down held in order, the ESD
+pair, compression, a fault on a short bench, the datasheet's integrator
+items, the README's order) and the CI time.
 
 The capacitance-only extraction without any wiring (`make records-c`,
 `doc/records_c.txt`, same circuit) reads:
