@@ -77,15 +77,17 @@ def draw():
 
     # emitter bars, from the upper row down to RE's plate
     # They are widened between the rows so that the upper row sees almost no extra drop.
+    # RE's plate and the bars' feet stop 0.24 um below the lower row's base pads, the
+    # space beside a line wider than 0.39 um (M2.e, M3.e).
     for x in (-2.9, 2.9):
-        block.box("Metal3", x - 1.25, -6.8, x + 1.25, 2.45)
+        block.box("Metal3", x - 1.25, -6.83, x + 1.25, 2.45)
         block.box("Metal4", x - 1.25, -2.45, x + 1.25, 2.45)
 
     # RE below the array
     # Its heads carry Q2's whole current, so RE is 6 um wide and each head has a
     # plate of about a hundred cuts a level.
     block.place("rsil", -3.0, -18.72, w="6u", l="9.15u")
-    plates(block, -4.15, -9.5, 4.15, -6.8, "Metal1", "Metal3")
+    plates(block, -4.15, -9.5, 4.15, -6.83, "Metal1", "Metal3")
     block.label("ei", "Metal3", 0.0, -8.0)
     plates(block, -3.0, -21.4, 3.0, -18.79, "Metal1", "Metal2")
 

@@ -29,8 +29,8 @@ def draw():
         block.box("Metal1", x - 0.975, yq - 2.3, x + 10.225, yq - 1.02)
         fill(block, "Via1", x - 0.975, yq - 2.3, x + 10.225, yq - 1.5)
 
-    # collector plate, under RC's lower head
-    block.box("Metal2", first, yq + 0.99, last, yq + 7.43)
+    # collector plate, under RC's lower head, 0.24 um above the units' emitter Metal2 (M2.e)
+    block.box("Metal2", first, yq + 1.01, last, yq + 7.43)
     block.label("cq3", "Metal2", 118.3, yq + 2.5)
 
     # emitter bar and its drop to RK
@@ -81,7 +81,8 @@ def draw():
     block.box("Metal2", left, bottom, 3.93, 7.6)
     block.box("Metal5", 0.6, 6.4, 3.9, 7.8)
     plates(block, 0.6, 6.4, 3.9, 7.6, "Metal2", "Metal5")
-    block.box("Metal2", 102.3, bottom, 103.6, 8.3)
+    # the ring's vss drop, 0.24 um from the base strap on both sides (M2.e)
+    block.box("Metal2", 102.3, bottom, 103.57, 8.27)
     cuts(block, "Via1", 102.95, yq - 3.53, 2, 1)
 
     # ports

@@ -220,7 +220,8 @@ def _npn_block(block, x0, y0, columns, rows, nx, base_net, emitter_net):
             block.place("npn13G2", xc, y0 + NPN_PITCH_Y * j, Nx=nx)
             for k in range(nx - 1):
                 cut(block, "Via2", xc + 1.85 * k + 0.925, y0 + NPN_PITCH_Y * j, pads=(False, False))
-        for bar in (xc - 0.725, xc + last + 0.725):
+        # The bars stand 0.22 um off the emitters' 0.7 um Metal1 (M1.e), on the strips' ends.
+        for bar in (xc - 0.745, xc + last + 0.745):
             block.box("Metal1", bar - 0.175, y0 - 1.26, bar + 0.175, top + 2.4)
             stack(block, bar, top + 2.2, "Metal1", "Metal3")
             points[base_net].append((bar, top + 2.2))
