@@ -271,6 +271,23 @@ from 45 um upwards (0.02 um at 5 um). The strap now runs 0.9 um into the
 plate. In ptat_bias, abutting ptap1 strips failed Cnt.b at their corners, so
 the substrate rings and tap rows are drawn from Activ, pSD, Cont and Metal1.
 
+Space beside wide lines
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Forty places in three blocks stood closer than the kit's space beside a wide
+line (M1.e, 0.22 um on Metal1 beside a line wider than 0.3 um; Mn.e, 0.24 um
+on Metal2 to Metal5 beside a line wider than 0.39 um; each over a run of more
+than 1 um), though signoff's DRC passed: the kit's deck checks these rules
+only between a narrow line and a wide one, and here both lines were wide. In
+ce_stage RE's plate stood 0.21 um below the centre unit's base pad, in
+ef_buffer the collector plate 0.22 um above the units' emitter Metal2 and the
+ring's vss drop 0.21 um from the base strap, and in ptat_bias the
+collector-base bars of the limiter reference and the clamp 0.20 um from each
+row's outer emitters. Each shape moved by 0.02 to 0.03 um. The path figures
+of ``make vias`` and nf, S11 and gain of the rf bench at slow_hot (3.971 dB,
+-15.15 dB and 17.19 dB) are unchanged at their printed precision at commit
+7e59a96.
+
 Repair of the drawn core
 ------------------------
 

@@ -138,17 +138,32 @@ every terminal on vss, so LVS leaves them out.
 
 | Block | Size (um) | Area (um2) | Wiring (fF) | DRC | LVS |
 |---|---|---|---|---|---|
-| cb_stage | 131.0 x 124.1 | 16257 | 202.9 | 0 errors | match |
-| ce_stage | 65.0 x 35.0 | 2275 | 100.8 | 0 errors | match |
-| ef_buffer | 135.0 x 51.0 | 6885 | 167.0 | 0 errors | match |
-| ptat_bias | 169.4 x 225.0 | 38115 | 2100.5 | 0 errors | match |
+| cb_stage | 131.0 x 124.1 | 16257 | 202.8 | 0 errors | match |
+| ce_stage | 65.0 x 35.0 | 2275 | 105.5 | 0 errors | match |
+| ef_buffer | 135.0 x 51.0 | 6885 | 175.5 | 0 errors | match |
+| ptat_bias | 169.4 x 225.0 | 38115 | 2144.6 | 0 errors | match |
 
 Area and wiring are signoff's CELL.area_um2 and CELL.wiring_fF, and DRC and
-LVS its checks, from the clean-clone CI run of b5281ee, before the labels and
-the redrawn base and bias paths; `doc/layout.png` is of that commit too. The wiring of the
-RF nets against the wire loads that the schematics estimated is below, from
-`make wiring` at the same commit (the extracted capacitors of each net, to vss
-and in all, which also counts coupling to other nets).
+LVS its checks, from `signoff run signoff/BLOCK.toml --only drc,lvs,pex` of
+each block at commit 7e59a96.
+
+signoff's DRC is the kit's KLayout deck, whose rules for the space beside a
+wide line (M1.e, 0.22 um beside Metal1 wider than 0.3 um, and M2.e to M5.e,
+0.24 um beside Metal2 to Metal5 wider than 0.39 um, each over a parallel run
+of more than 1 um) report a narrow line beside a wide one but not two wide
+lines: a 1 um wide Metal2 line 0.21 um beside another, over 3 um, gives no
+M2.e. So those spaces are drawn to the rule and measured apart from the deck.
+KLayout's space check with projection metrics (`Region.space_check` on each
+merged metal, with the wide parts found by sizing it down and up by half the
+width) finds no place under M1.e, M2.e to M5.e, M1.f or M2.f to M5.f (0.6 um
+beside lines wider than 10 um over 10 um) in the four GDS files of commit
+7e59a96. That measurement was run once and is not part of `make check`.
+
+`doc/layout.png` is of commit b5281ee, before the labels and the redrawn base
+and bias paths. The wiring of the RF nets against the wire loads that the
+schematics estimated is below, from `make wiring` at that commit (the
+extracted capacitors of each net, to vss and in all, which also counts
+coupling to other nets).
 
 | Net | Estimated (fF) | To vss (fF) | In all (fF) |
 |---|---|---|---|
