@@ -25,12 +25,15 @@ rmix rfout 0 1k
 * kick at Q3's base to start the ripple window
 ikick 0 xdut.xef.b pulse(0 100u 1.0000u 5p 5p 20p 1 1)
 
-* Step pacing: a 10 GHz dummy that runs only in the ripple and tone windows
-* keeps the step near 5 ps there and leaves the idle stretches coarse.
-vpace1 pa 0 sin(0 1 10e9 1.001u)
-vpace2 pb pa sin(0 -1 10e9 1.050u)
-vpace3 pc pb sin(0 1 10e9 2.2u)
-vpace4 pd2 pc sin(0 -1 10e9 2.55u)
+* Step pacing: a 10.24 GHz dummy that runs only in the ripple and tone windows
+* keeps the step near 5 ps there and leaves the idle stretches coarse. Its
+* frequency is 502 periods in the ripple window's 49 ns, so that the window's
+* two sources cancel after it, and no multiple of 0.5 GHz, so that steps of
+* the 1 ns maximum can't all land on its zeros, as they can on the tone's.
+vpace1 pa 0 sin(0 1 10.244897959183673e9 1.001u)
+vpace2 pb pa sin(0 -1 10.244897959183673e9 1.050u)
+vpace3 pc pb sin(0 1 10.244897959183673e9 2.2u)
+vpace4 pd2 pc sin(0 -1 10.244897959183673e9 2.55u)
 rpace pd2 pq 1k
 cpace pq 0 10f
 
