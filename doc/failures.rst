@@ -524,3 +524,18 @@ CI as a whole took 5573 s, against an aim of 50 minutes.
    model bench's noise runs can't use it and it was not run at every corner.
 3. Not tried: a vdd main of fewer, wider plates in the bias cell, which would
    give Magic fewer terminal nodes to mesh.
+
+Tone window stepped at 1 ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run of fee4720 the tran bench at tt stopped with 232
+points for the tone window's 220 periods. Its step-pacing dummy ran at
+10 GHz, and both it and the 5.5 GHz tone are zero at every multiple of 1 ns
+from their start. ngspice reached 2.2 us on steps of the 1 ns maximum that
+fell on that grid, saw no change at any node and kept the step to 2.259 us.
+A first try at 10.25 GHz left the ripple window's two pacing sources out of
+step, so the dummy ran on through the idle stretch and the four runs were
+still going after an hour. The dummy now runs at 502 periods in the ripple
+window's 49 ns (10.2449 GHz): the window's sources cancel after it, and steps
+on a 1 ns grid see the dummy swing. In the clean-clone CI run of cc7a66d each
+corner has 8,673 to 8,689 points in the window, and every tran row is met.
